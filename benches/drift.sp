@@ -1,0 +1,34 @@
+* drift: CLK at TRIM 128 from -40 to 105 C
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/ref.spice
+.include ../cells/rstring.spice
+.include ../cells/ring.spice
+.include ../cells/rail.spice
+.include ../cells/restorer.spice
+.include ../cells/wireloads.spice
+.include ../cells/osc.spice
+.include fixture.spice
+
+.param vdd=2.3 vddd=1.2 trim=128
+.options method=gear reltol=1e-4
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
+ven endrive 0 pwl(0 0 2u 0 2.005u {vddd})
+ren endrive enin 1k
+x1 vdd vddd vddd 0 enin clkroot osc_fixture trim={trim}
+
+.control
+save v(clkroot)
+foreach celsius -40 0 27 65 105
+  option temp=$celsius
+  tran 2n 30u uic
+  set name = "drift_{$celsius}.txt"
+  wrdata $name v(clkroot)
+end
+.endc
+.end

@@ -1,0 +1,92 @@
+"""Figures of the calibration loop bench, from the waveforms that benches/loop.sp writes."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from siltagclock import measure  # noqa: E402
+
+TARGET_HZ = 2.2e6
+TRIM_BITS = [f"trim{bit}" for bit in range(7, -1, -1)]
+
+# CAL timing of the deck, in seconds
+FIRST_PULSE = (42e-6, 158e-6)
+
+# Settling after the first decision is judged against the second half of the next pulse.
+SETTLE_TOLERANCE = 1e-3
+SETTLE_REFERENCE = (60e-6, 120e-6)
+
+# TRIM steps settle within 5 us, so the final frequency is taken from then to the end of the run.
+FINAL_DELAY = 5e-6
+
+
+def code_at(logic, index, level):
+    return sum(1 << (7 - position) for position, name in enumerate(TRIM_BITS) if logic[name][index] > level)
+
+
+def first_change(logic, level, after):
+    """Time of the first TRIM change after the given moment, on the logic file's grid."""
+    time = logic["time"]
+    previous = None
+    for index, moment in enumerate(time):
+        code = code_at(logic, index, level)
+        if moment > after and previous is not None and code != previous:
+            return moment
+        previous = code
+    raise measure.MeasureError(f"TRIM never changes after {after * 1e6:g} us")
+
+
+def figures(folder):
+    clock = measure.read_wrdata(folder / "loop_clk.txt", ["clk"])
+    logic = measure.read_wrdata(folder / "loop_logic.txt", ["done", *TRIM_BITS])
+    time, clk = clock["time"], clock["clk"]
+
+    # CLK swings rail to rail on VDDD, so its mid level serves the logic signals too.
+    level = (max(clk) + min(clk)) / 2
+
+    start = measure.frequency(time, clk, level, *FIRST_PULSE)
+    yield "f_start_mhz", start / 1e6
+
+    decision = first_change(logic, level, FIRST_PULSE[1])
+    reference = measure.frequency(time, clk, level, decision + SETTLE_REFERENCE[0], decision + SETTLE_REFERENCE[1])
+    track = measure.frequency_track(time, clk, level, decision, decision + SETTLE_REFERENCE[1])
+    settle = measure.settling_time([moment for moment, _ in track], [value for _, value in track], reference, SETTLE_TOLERANCE, decision)
+    yield "settle_us", settle * 1e6
+
+    done = measure.crossings(logic["time"], logic["done"], level, "rise")
+    if not done:
+        print("DONE never rose, so the loop has no final error")
+        return
+    final = measure.frequency(time, clk, level, done[0] + FINAL_DELAY, time[-1])
+    yield "trim_final", code_at(logic, len(logic["time"]) - 1, level)
+    yield "f_final_mhz", final / 1e6
+    yield "error_pct", measure.error_pct(final, TARGET_HZ)
+    yield "done_us", done[0] * 1e6
+
+
+def analysis_time(folder):
+    """ngspice's own analysis time from the run log, where the deck asked for it."""
+    log = folder / "run.log"
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace")) if log.is_file() else []
+    return float(found[-1]) if found else None
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        for name, value in figures(folder):
+            print(f"{name} = {value:.6g}")
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    seconds = analysis_time(folder)
+    if seconds is not None:
+        print(f"analysis_s = {seconds:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,29 @@
+* start-up: CLK after a 10 us VDD ramp, against its frequency at 100 us
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/ref.spice
+.include ../cells/rstring.spice
+.include ../cells/ring.spice
+.include ../cells/rail.spice
+.include ../cells/restorer.spice
+.include ../cells/wireloads.spice
+.include ../cells/osc.spice
+.include fixture.spice
+
+.param vdd=2.3 vddd=1.2 trim=128
+.options method=gear reltol=1e-4
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddd vddd 0 {vddd}
+ven endrive 0 pwl(0 0 0.2u 0 0.205u {vddd})
+ren endrive enin 1k
+x1 vdd vddd vddd 0 enin clkroot osc_fixture trim={trim}
+
+.control
+save v(clkroot)
+tran 2n 100u uic
+wrdata startup.txt v(clkroot)
+.endc
+.end

@@ -1,0 +1,104 @@
+.subckt ref VDD VSS EN RT IRING IRAIL
+
+* PAIR
+* gm/ID 8.2 at L 20u: 100 nA/um, 100 um2 of gate
+XMN1 gate_n gate_n VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
+* two fingers of XMN1, gm/ID 10.5 at 50 nA/um
+XMN2 drain2 gate_n source2 VSS sg13_hv_nmos w=10u l=20u ng=2 as=4p ad=4p ps=20.8u pd=20.8u
+
+* PMOS MIRROR
+* gm/ID 14 at L 5u: 31 nA/um
+XMP1 gate_p gate_p VDD VDD sg13_hv_pmos w=16u l=5u ng=2 as=6.4p ad=6.4p ps=32.8u pd=32.8u
+XMP2 drain_p2 gate_p VDD VDD sg13_hv_pmos w=16u l=5u ng=2 as=6.4p ad=6.4p ps=32.8u pd=32.8u
+
+* CASCODES
+* gm/ID 16 at L 5u: 50 nA/um
+XMNC gate_p cascode_n drain2 VSS sg13_hv_nmos w=10u l=5u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
+* gm/ID 17 at L 2u: 42 nA/um
+XMPC gate_n cascode_p drain_p2 VDD sg13_hv_pmos w=12u l=2u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
+
+* CASCODE BIAS
+* 0.1 uA at the mirror density
+XMPN cascode_n gate_p VDD VDD sg13_hv_pmos w=3.2u l=5u ng=1 as=1.28p ad=1.28p ps=7.2u pd=7.2u
+* XMNC over XMN1 densities, so XMN2 sees the drain voltage of XMN1
+XMNS1 cascode_n cascode_n stack_n VSS sg13_hv_nmos w=2u l=5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMNS2 stack_n stack_n VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* 0.1 uA at the XMN1 density
+XMNP cascode_p gate_n VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* gm/ID 3 at L 20u: 0.28 uA/um, leaves about 0.4 V across XMP2
+XMPB cascode_p cascode_p VDD VDD sg13_hv_pmos w=0.35u l=20u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
+
+* OUTPUTS
+* IRAIL has no cascode because the rail stack sits near 1.75 V at ss_cold
+XMPR ring_tap gate_p VDD VDD sg13_hv_pmos w=16u l=5u ng=2 as=6.4p ad=6.4p ps=32.8u pd=32.8u
+XMPCR IRING cascode_p ring_tap VDD sg13_hv_pmos w=12u l=2u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
+XMPA IRAIL gate_p VDD VDD sg13_hv_pmos w=16u l=5u ng=2 as=6.4p ad=6.4p ps=32.8u pd=32.8u
+
+* ENABLE LATCH
+* EN only gates hv NMOS here. When EN falls, XMPE lifts en_b from the running mirror and the latch
+* then holds disable high with no current, after the reference has stopped.
+* 22 uA/um at EN 1.08 V, ss_cold: overrides XMPL
+XMENB en_b EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* 19 nA at the mirror density sets the latch when EN falls
+XMPE en_b gate_p VDD VDD sg13_hv_pmos w=0.6u l=5u ng=1 as=0.24p ad=0.24p ps=2u pd=2u
+* keeper, about 3 uA
+XMPL en_b latch VDD VDD sg13_hv_pmos w=0.5u l=5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XMPQ latch en_b VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XMNQ latch en_b VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XMPO disable latch VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XMNO disable latch VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* POWER-DOWN HOLD
+XMND gate_n disable VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMPG gate_p latch VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* START-UP
+* start_b is held low while disabled (XMPS cuts the injection then) and stays low through a VDD ramp,
+* so the injectors run until the mirror pulls start_b up. XCSTART outweighs the PMOS gates that couple
+* start_b to VDD.
+* 50 nA at the mirror density
+XMPW start_b gate_p VDD VDD sg13_hv_pmos w=1.6u l=5u ng=1 as=0.64p ad=0.64p ps=4u pd=4u
+XMNW start_b disable VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCSTART start_b VSS cap_cmim w=5u l=5u
+* 6.6 uA/um at 2.3 V limits the injection to about 3 uA
+XMPS inject disable VDD VDD sg13_hv_pmos w=0.5u l=5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XMPI1 gate_n start_b inject VDD sg13_hv_pmos w=0.5u l=1u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XMPI2 cascode_n start_b inject VDD sg13_hv_pmos w=0.5u l=1u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+
+* RSIL SECTION
+* 31 units of 1.36 kohm, 38 % of R at TRIM 128. The count sets the rsil share of R, chosen
+* so that the resistor's TC cancels the drift of the reference and the ring.
+XR1 source2 rsil1 VSS rsil w=0.5u l=100u b=0 m=1
+XR2 rsil1 rsil2 VSS rsil w=0.5u l=100u b=0 m=1
+XR3 rsil2 rsil3 VSS rsil w=0.5u l=100u b=0 m=1
+XR4 rsil3 rsil4 VSS rsil w=0.5u l=100u b=0 m=1
+XR5 rsil4 rsil5 VSS rsil w=0.5u l=100u b=0 m=1
+XR6 rsil5 rsil6 VSS rsil w=0.5u l=100u b=0 m=1
+XR7 rsil6 rsil7 VSS rsil w=0.5u l=100u b=0 m=1
+XR8 rsil7 rsil8 VSS rsil w=0.5u l=100u b=0 m=1
+XR9 rsil8 rsil9 VSS rsil w=0.5u l=100u b=0 m=1
+XR10 rsil9 rsil10 VSS rsil w=0.5u l=100u b=0 m=1
+XR11 rsil10 rsil11 VSS rsil w=0.5u l=100u b=0 m=1
+XR12 rsil11 rsil12 VSS rsil w=0.5u l=100u b=0 m=1
+XR13 rsil12 rsil13 VSS rsil w=0.5u l=100u b=0 m=1
+XR14 rsil13 rsil14 VSS rsil w=0.5u l=100u b=0 m=1
+XR15 rsil14 rsil15 VSS rsil w=0.5u l=100u b=0 m=1
+XR16 rsil15 rsil16 VSS rsil w=0.5u l=100u b=0 m=1
+XR17 rsil16 rsil17 VSS rsil w=0.5u l=100u b=0 m=1
+XR18 rsil17 rsil18 VSS rsil w=0.5u l=100u b=0 m=1
+XR19 rsil18 rsil19 VSS rsil w=0.5u l=100u b=0 m=1
+XR20 rsil19 rsil20 VSS rsil w=0.5u l=100u b=0 m=1
+XR21 rsil20 rsil21 VSS rsil w=0.5u l=100u b=0 m=1
+XR22 rsil21 rsil22 VSS rsil w=0.5u l=100u b=0 m=1
+XR23 rsil22 rsil23 VSS rsil w=0.5u l=100u b=0 m=1
+XR24 rsil23 rsil24 VSS rsil w=0.5u l=100u b=0 m=1
+XR25 rsil24 rsil25 VSS rsil w=0.5u l=100u b=0 m=1
+XR26 rsil25 rsil26 VSS rsil w=0.5u l=100u b=0 m=1
+XR27 rsil26 rsil27 VSS rsil w=0.5u l=100u b=0 m=1
+XR28 rsil27 rsil28 VSS rsil w=0.5u l=100u b=0 m=1
+XR29 rsil28 rsil29 VSS rsil w=0.5u l=100u b=0 m=1
+XR30 rsil29 rsil30 VSS rsil w=0.5u l=100u b=0 m=1
+XR31 rsil30 RT VSS rsil w=0.5u l=100u b=0 m=1
+
+xwires gate_p gate_n cascode_n cascode_p drain2 source2 drain_p2 stack_n ring_tap en_b latch disable start_b inject EN RT IRING IRAIL VSS ref_wires
+.ends

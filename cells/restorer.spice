@@ -1,0 +1,33 @@
+.subckt restorer VDDD VSS EN INP INN CLK
+
+* INPUT PAIR
+* Vgs 0.8 V at L 0.5u: 94 A/m (88 A/m ss_cold), 28 uA against 2 uA of the latch load
+XMN1 LATCHN INP VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN2 LATCHP INN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* INPUT-GATED SUPPLY
+* The ring taps spend tens of ns near their threshold, so each latch load is fed
+* through a PMOS gated by the same input. It passes 0.39 A/m at Vsg 0.4 V (L 0.5u),
+* which cuts the fight while that side pulls down.
+XMP1A FEEDN INP VDDD VDDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP2A FEEDP INN VDDD VDDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* LATCH LOAD
+* Vsg 1.2 V at L 2u: 12.6 A/m, 1.9 uA limits the crowbar charge
+XMP1 LATCHN LATCHP FEEDN VDDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP2 LATCHP LATCHN FEEDP VDDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* ENABLE GATE
+* L 0.5u keeps the crowbar on the few-ns latch edges near 1.4 uA (P 4.6 A/m at Vsg 0.6 V)
+XMN3 GATED LATCHP STACK VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN4 STACK EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP3 GATED LATCHP VDDD VDDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP4 GATED EN VDDD VDDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* OUTPUT DRIVER
+* N 428 A/m, P 165 A/m at 1.2 V and L 0.13u: 0.35 ns edges into the clock root and its wire
+XMN5 CLK GATED VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP5 CLK GATED VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+xwires INP INN LATCHP LATCHN GATED CLK VSS restorer_wires
+.ends

@@ -1,0 +1,1 @@
+"""siltagclock design scripts and measurements."""
