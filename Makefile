@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/siltagclock.toml
 BUILD := build
 
-.PHONY: setup tables characterise cosim loop test signoff pending clean
+.PHONY: setup tables characterise cosim loop test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -16,6 +16,13 @@ tables:
 characterise:
 	$(PYTHON) scripts/char_ref.py --work $(BUILD)/char_ref
 	$(PYTHON) scripts/char_ring.py --work $(BUILD)/char_ring
+
+# LOGIC FOR THE LOOP BENCH
+cosim: $(BUILD)/cosim/loop.vvp
+
+$(BUILD)/cosim/loop.vvp: benches/loop_top.sv rtl/tagclock_cal.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
 
 # MAIN JOB: CALIBRATION LOOP AT TYPICAL
 loop: setup cosim

@@ -14,7 +14,7 @@
 .include fixture.spice
 
 .param vdd=2.3 vddd=1.2 trim=128
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 vddo vddo 0 pwl(0 0 1u {vddd})
@@ -24,7 +24,7 @@ x1 vdd vddo vddd 0 enin clkroot osc_fixture trim={trim}
 
 .control
 save v(clkroot) i(vdd) i(vddo)
-tran 2n 30u uic
+tran 5n 30u uic
 wrdata current.txt v(clkroot) i(vdd) i(vddo)
 .endc
 .end

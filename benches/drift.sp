@@ -14,7 +14,7 @@
 .include fixture.spice
 
 .param vdd=2.3 vddd=1.2 trim=128
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
@@ -26,7 +26,7 @@ x1 vdd vddd vddd 0 enin clkroot osc_fixture trim={trim}
 save v(clkroot)
 foreach celsius -40 0 27 65 105
   option temp=$celsius
-  tran 2n 30u uic
+  tran 5n 30u uic
   set name = "drift_{$celsius}.txt"
   wrdata $name v(clkroot)
 end

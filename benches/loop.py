@@ -16,10 +16,12 @@ TRIM_BITS = [f"trim{bit}" for bit in range(7, -1, -1)]
 FIRST_PULSE = (42e-6, 158e-6)
 
 # Settling after the first decision is judged against the second half of the next pulse.
+# Single periods scatter by up to 0.14 % from time-step noise, so each sample spans four.
 SETTLE_TOLERANCE = 1e-3
 SETTLE_REFERENCE = (60e-6, 120e-6)
+SETTLE_PERIODS = 4
 
-# TRIM steps settle within 5 us, so the final frequency is taken from then to the end of the run.
+# The final frequency is taken from 5 us after DONE, the settling budget of a trim step, to the end of the run.
 FINAL_DELAY = 5e-6
 
 
@@ -52,8 +54,8 @@ def figures(folder):
 
     decision = first_change(logic, level, FIRST_PULSE[1])
     reference = measure.frequency(time, clk, level, decision + SETTLE_REFERENCE[0], decision + SETTLE_REFERENCE[1])
-    track = measure.frequency_track(time, clk, level, decision, decision + SETTLE_REFERENCE[1])
-    settle = measure.settling_time([moment for moment, _ in track], [value for _, value in track], reference, SETTLE_TOLERANCE, decision)
+    track = measure.frequency_track(time, clk, level, decision, decision + SETTLE_REFERENCE[1], periods=SETTLE_PERIODS)
+    settle = measure.settling_time([end for end, _ in track], [value for _, value in track], reference, SETTLE_TOLERANCE, decision)
     yield "settle_us", settle * 1e6
 
     done = measure.crossings(logic["time"], logic["done"], level, "rise")

@@ -7,11 +7,13 @@
 .include $ROOT/cells/osc.spice
 
 .param vdd=2.3 vddd=1.2
-.options method=gear reltol=1e-4
+* ngspice drops trtol to 1 once XSPICE devices are present, which doubles the time points.
+* xtrtol=7 keeps the trtol of the other benches, so their frequencies compare.
+.options method=trap reltol=1e-4 xtrtol=7
 
 * SUPPLIES
-vvdd vdd 0 {vdd}
-vvddd vddd 0 {vddd}
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddd vddd 0 pwl(0 0 1u {vddd})
 
 * BENCH CONTROLS
 * EN at 2 us, RSTN at 20 us, then eight 116 us CAL pulses (50 % points) every 136 us from 42 us
@@ -44,7 +46,7 @@ xpins clk_root 0 cap_cmim w=7.15u l=7.15u
 * LOGIC
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=150p t_fall=150p
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/loop.vvp"]
+.model search d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/cosim/loop.vvp"]
 ainputs [clk_root rstn en cal] [clk_d rstn_d en_d cal_d] to_logic
 asearch [clk_d rstn_d en_d cal_d] [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d] search
 aoutputs [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d]
@@ -61,11 +63,13 @@ xtrim1 trim1 trim1_q vddd 0 sg13g2_buf_1
 xtrim0 trim0 trim0_q vddd 0 sg13g2_buf_1
 xdone done done_q vddd 0 sg13g2_buf_1
 
-* The run stops 20 us after the last pulse ends, and the search is over when DONE rises.
-* TRIM and DONE are written on a 50 ns grid and CLK at every time point, to keep the files small.
+* The operating point of the whole circuit does not converge, so the run starts from uic
+* with ramped supplies.
+* TRIM and DONE are written on the 50 ns grid of linearize to keep the files small, and
+* CLK keeps every time point, since its periods are measured to 0.1 %.
 .control
 save v(clk) v(done) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 50n 1130u
+tran 50n 1130u 0 5n uic
 rusage time
 wrdata loop_clk.txt v(clk)
 linearize v(done) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -14,7 +14,7 @@
 .include fixture.spice
 
 .param vdd=2.3 vddd=1.2 trim=128
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
@@ -29,7 +29,7 @@ foreach supply 2.1 2.3 2.5
     alterparam vdd=$supply
     alterparam vddd=$logic
     reset
-    tran 2n 30u uic
+    tran 5n 30u uic
     set name = "pull_{$supply}_{$logic}.txt"
     wrdata $name v(clkroot)
   end

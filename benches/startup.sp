@@ -14,7 +14,7 @@
 .include fixture.spice
 
 .param vdd=2.3 vddd=1.2 trim=128
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 vdd vdd 0 pwl(0 0 10u {vdd})
 vddd vddd 0 {vddd}
 ven endrive 0 pwl(0 0 0.2u 0 0.205u {vddd})
@@ -23,7 +23,7 @@ x1 vdd vddd vddd 0 enin clkroot osc_fixture trim={trim}
 
 .control
 save v(clkroot)
-tran 2n 100u uic
+tran 5n 100u uic
 wrdata startup.txt v(clkroot)
 .endc
 .end

@@ -14,7 +14,7 @@
 .include fixture.spice
 
 .param vdd=2.3 vddd=1.2 trim=0
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
@@ -29,7 +29,7 @@ foreach celsius -40 27 105
     alterparam trim=$code
     reset
     option temp=$celsius
-    tran 2n 30u uic
+    tran 5n 30u uic
     set name = "trim_{$code}_{$celsius}.txt"
     wrdata $name v(clkroot)
   end

@@ -18,7 +18,7 @@ XMP1 LATCHN LATCHP FEEDN VDDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p
 XMP2 LATCHP LATCHN FEEDP VDDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ENABLE GATE
-* L 0.5u keeps the crowbar on the few-ns latch edges near 1.4 uA (P 4.6 A/m at Vsg 0.6 V)
+* L 0.5u keeps the crowbar on the 6 to 11 ns latch edges near 1.4 uA (P 4.6 A/m at Vsg 0.6 V)
 XMN3 GATED LATCHP STACK VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN4 STACK EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP3 GATED LATCHP VDDD VDDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

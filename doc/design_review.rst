@@ -94,7 +94,9 @@ it. Rows, benches and figures are those of ``signoff/siltagclock.toml``.
      - The rail was said to fall at 0.15 mV/us after a trim step. The unit was wrong: 0.76 uA
        into 5 pF is 0.15 V/us.
      - None needed. Trim settling within 0.1 % in 5 us stays a budget.
-     - The loop bench prints ``settle_us`` after the first SAR decision.
+     - The loop bench prints ``settle_us`` after the first SAR decision: 6.1 us at tt for the
+       largest step (TRIM 128 to 192), over the 5 us budget and inside the 20 us gap. Listed in
+       doc/failures.rst.
    * - R1
      - blocks calibrated_error
      - Only a configuration of kind models exists, so a drawn string with a shorted unit would
@@ -108,11 +110,15 @@ it. Rows, benches and figures are those of ``signoff/siltagclock.toml``.
        because its current stays flat at zero.
      - The refstart bench measures every case against a separately solved running state at
        the same corner, and prints no figure when the current never enters the 5 % band.
-     - Row reference_startup (refstart bench).
+     - Row reference_startup (refstart bench). A copy of the bench with EN held low printed
+       no figure.
    * - R3
      - function
      - A first CAL pulse 0.5 us after RSTN rises is already high when the synchronous release
        ends, so the arming rule drops it and DONE never rises.
      - CAL must stay low for at least 10 us after RSTN rises (datasheet CAL timing). The loop
        bench keeps that gap.
-     - Loop bench (the gap is kept). The logic bench at that limit is pending.
+     - An Icarus run of tagclock_cal against an ideal clock whose frequency follows TRIM showed
+       the case: with CAL rising 0.5 us after RSTN, DONE stayed low after eight pulses; with
+       10 us it rose at TRIM 129. The loop bench keeps a 22 us gap. The logic bench at that
+       limit is pending.

@@ -122,10 +122,16 @@ def settling_time(time, value, final, tolerance, start=None):
     return 0.0 if outside is None else outside - start
 
 
-def frequency_track(time, value, level, start=None, stop=None, edge="rise"):
-    """(time of each period's end, frequency of that period) over the window."""
+def frequency_track(time, value, level, start=None, stop=None, edge="rise", periods=1):
+    """(end of each run of whole periods, mean frequency of that run) over the window.
+
+    Runs of several periods step by one period; they average out the period-to-period noise of a
+    simulation, which is near 0.1 % for a single period.
+    """
+    if periods < 1:
+        raise ValueError("a run holds at least one period")
     edges = crossings(time, value, level, edge, start, stop)
-    return [(later, 1 / (later - earlier)) for earlier, later in zip(edges, edges[1:])]
+    return [(edges[k + periods], periods / (edges[k + periods] - edges[k])) for k in range(len(edges) - periods)]
 
 
 def mean_over(time, value, start, stop):

@@ -136,3 +136,23 @@ def test_mean_over_whole_periods_of_a_square_current():
 def test_mean_over_window_outside_fails():
     with pytest.raises(measure.MeasureError):
         measure.mean_over([0, 1, 2], [1, 1, 1], 1, 3)
+
+
+def test_track_runs_average_whole_periods():
+    time, value = square(1e6, cycles=10, points=1000)
+    single = measure.frequency_track(time, value, 0.6)
+    runs = measure.frequency_track(time, value, 0.6, periods=4)
+    assert len(single) == 9 and len(runs) == 6
+    assert all(found == pytest.approx(1e6, rel=1e-4) for _, found in runs)
+    assert runs[0][0] == pytest.approx(single[3][0])
+
+
+def test_track_follows_a_frequency_step():
+    # 1 MHz for 5 us, then 2 MHz: the first run that lies wholly after the step reads 2 MHz.
+    slow, slow_value = square(1e6, cycles=5, points=1000)
+    fast, fast_value = square(2e6, cycles=10, points=500)
+    time = slow + [5e-6 + moment for moment in fast[1:]]
+    value = slow_value + fast_value[1:]
+    runs = measure.frequency_track(time, value, 0.6, periods=2)
+    assert runs[0][1] == pytest.approx(1e6, rel=1e-3)
+    assert runs[-1][1] == pytest.approx(2e6, rel=1e-3)

@@ -1,0 +1,74 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from siltagclock import measure
+
+SPEC = importlib.util.spec_from_file_location("loop_post", Path(__file__).parents[1] / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+
+
+def write_run(folder, step_at=160e-6, done_at=300e-6, stop=400e-6, before=1.9e6, after=2.2022e6, code=151):
+    """A loop run: CLK at `before` until the first decision, then at `after`; TRIM and DONE on a 50 ns grid."""
+    rows, phase, moment, step = [], 0.0, 0.0, 1 / after / 40
+    while moment <= stop:
+        phase_in_period = phase % 1.0
+        if phase_in_period < 0.1:
+            level = phase_in_period / 0.1
+        elif phase_in_period < 0.5:
+            level = 1.0
+        elif phase_in_period < 0.6:
+            level = 1 - (phase_in_period - 0.5) / 0.1
+        else:
+            level = 0.0
+        rows.append(f"{moment:.12e} {1.2 * level:.6f}")
+        phase += step * (before if moment < step_at else after)
+        moment += step
+    (folder / "loop_clk.txt").write_text("\n".join(rows) + "\n")
+
+    logic = []
+    for index in range(int(stop / 50e-9) + 1):
+        moment = index * 50e-9
+        value = 128 if moment < step_at else code
+        bits = [1.2 * ((value >> bit) & 1) for bit in range(7, -1, -1)]
+        done = 1.2 if done_at is not None and moment >= done_at else 0.0
+        logic.append(" ".join(f"{moment:.9e} {sample}" for sample in [done, *bits]))
+    (folder / "loop_logic.txt").write_text("\n".join(logic) + "\n")
+
+
+def test_known_loop_run(tmp_path):
+    write_run(tmp_path)
+    found = dict(loop.figures(tmp_path))
+    assert found["f_start_mhz"] == pytest.approx(1.9, rel=1e-4)
+    assert found["trim_final"] == 151
+    assert found["f_final_mhz"] == pytest.approx(2.2022, rel=1e-4)
+    assert found["error_pct"] == pytest.approx(0.1, abs=0.005)
+    assert found["done_us"] == pytest.approx(300, abs=0.1)
+    assert 0 <= found["settle_us"] < 2.5
+
+
+def test_slow_loop_reads_the_same_error(tmp_path):
+    write_run(tmp_path, after=2.1978e6)
+    assert dict(loop.figures(tmp_path))["error_pct"] == pytest.approx(0.1, abs=0.005)
+
+
+def test_no_done_gives_no_error(tmp_path):
+    write_run(tmp_path, done_at=None)
+    found = dict(loop.figures(tmp_path))
+    assert "error_pct" not in found and "f_start_mhz" in found
+
+
+def test_code_reads_msb_first():
+    logic = {name: [0.0] for name in loop.TRIM_BITS}
+    logic["trim7"] = [1.2]
+    logic["trim0"] = [1.2]
+    assert loop.code_at(logic, 0, 0.6) == 129
+
+
+def test_missing_logic_file_fails(tmp_path):
+    write_run(tmp_path, stop=200e-6)
+    (tmp_path / "loop_logic.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        dict(loop.figures(tmp_path))
