@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from siltagclock import spice  # noqa: E402
+from siltagclock import measure, spice, tables  # noqa: E402
 
 TEMPS = [-40, 0, 27, 65, 105]
 IRING = 0.5e-6
@@ -25,27 +25,6 @@ def includes(wires):
     return "".join(f".include {path}\n" for path in (ROOT / "cells/ring.spice", ROOT / "cells/rail.spice", wires))
 
 
-def read_columns(path):
-    return [list(map(float, line.split())) for line in Path(path).read_text().splitlines() if line.strip()]
-
-
-def rising(times, values, level):
-    found = []
-    for k in range(1, len(times)):
-        a, b = values[k - 1], values[k]
-        if a < level <= b:
-            found.append(times[k - 1] + (level - a) / (b - a) * (times[k] - times[k - 1]))
-    return found
-
-
-def average(times, values, first, last):
-    total = 0.0
-    for k in range(1, len(times)):
-        if first <= times[k - 1] and times[k] <= last:
-            total += 0.5 * (values[k] + values[k - 1]) * (times[k] - times[k - 1])
-    return total / (last - first)
-
-
 def oscillate(corner, temp, source, folder, name, wires, vectors):
     """Run a transient of the ring on the given supply lines; return frequency and averages over whole periods."""
     deck = ("* ring characterisation\n" + spice.header(corner, temp) + includes(wires) + source + TAP_LOAD
@@ -54,18 +33,18 @@ def oscillate(corner, temp, source, folder, name, wires, vectors):
             + f"save v(outp) v(rail) {' '.join(vectors)}\ntran 1n {STOP} 0 2n\n"
             + f"wrdata {name}.txt v(outp) v(rail) {' '.join(vectors)}\n.endc\n.end\n")
     spice.run(deck, folder, name)
-    data = read_columns(Path(folder) / f"{name}.txt")
+    data = tables.read_columns(Path(folder) / f"{name}.txt")
     times = [row[0] for row in data]
     columns = [[row[k] for row in data] for k in range(1, len(data[0]))]
     late = [k for k, t in enumerate(times) if t > SETTLE]
     level = sum(columns[1][k] for k in late) / len(late) / 2
-    edges = [t for t in rising(times, columns[0], level) if t > SETTLE]
+    edges = measure.crossings(times, columns[0], level, "rise", SETTLE)
     if len(edges) < 6:
         raise RuntimeError(f"ring did not oscillate in {folder}/{name}")
     first, last = edges[0], edges[-1]
-    result = dict(f=(len(edges) - 1) / (last - first), rail=average(times, columns[1], first, last))
+    result = dict(f=(len(edges) - 1) / (last - first), rail=measure.mean_over(times, columns[1], first, last))
     for index, vector in enumerate(vectors):
-        result[vector] = average(times, columns[2 + index], first, last)
+        result[vector] = measure.mean_over(times, columns[2 + index], first, last)
     return result
 
 
@@ -95,12 +74,12 @@ def trip(corner, temp, v_rail, folder, wires):
             + ".control\nset wr_singlescale\nsave " + " ".join(probe) + "\n"
             + f"dc vin 0 {v_rail:.6f} 0.001\nwrdata trip.txt " + " ".join(probe) + "\n.endc\n.end\n")
     spice.run(deck, folder, "trip")
-    data = read_columns(Path(folder) / "trip.txt")
+    data = tables.read_columns(Path(folder) / "trip.txt")
     inputs = [row[0] for row in data]
     sink = [abs(row[1]) for row in data]
     source = [-abs(row[2]) for row in data]
-    up = rising(inputs, sink, max(sink) / 2)
-    down = rising(inputs, source, min(source) / 2)
+    up = measure.crossings(inputs, sink, max(sink) / 2, "rise")
+    down = measure.crossings(inputs, source, min(source) / 2, "rise")
     if not up or not down:
         raise RuntimeError(f"no trip point in {folder}")
     return up[0], down[0]

@@ -25,12 +25,14 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
 
 ## Results
 
-Figures from `signoff sim signoff/siltagclock.toml BENCH --corner tt` on the schematic with
-estimated wire loads (no layout is drawn yet). Corners and mismatch are printed by `make test`.
+Figures from `signoff sim signoff/siltagclock.toml BENCH --corner CORNER` on the schematic with
+estimated wire loads (no layout is drawn yet), one bench and corner a run. The loop figures come
+from the same deck run through a scratch configuration before its comments were finished. `make
+test` prints every figure again, with the mismatch samples of the trim rows.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, function: error after calibration | 1.5 % | 0.20 % (TRIM 151) | LOOP_SS | LOOP_FF |
+| function_typical, function: error after calibration | 1.5 % | 0.20 % (TRIM 151) | 0.16 % (TRIM 169) | 0.34 % (TRIM 128) |
 | trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.118 MHz | 0.979 MHz | 1.288 MHz |
 | trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 5.032 MHz | 4.365 MHz | 5.975 MHz |
 | supply_pull at TRIM 128 | 3 % | 0.31 % | 0.42 % | 0.26 % |
