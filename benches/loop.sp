@@ -46,7 +46,7 @@ xpins clk_root 0 cap_cmim w=7.15u l=7.15u
 * LOGIC
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=150p t_fall=150p
-.model search d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/cosim/loop.vvp"]
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/loop.vvp"]
 ainputs [clk_root rstn en cal] [clk_d rstn_d en_d cal_d] to_logic
 asearch [clk_d rstn_d en_d cal_d] [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d] search
 aoutputs [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d]
@@ -65,11 +65,13 @@ xdone done done_q vddd 0 sg13g2_buf_1
 
 * The operating point of the whole circuit does not converge, so the run starts from uic
 * with ramped supplies.
-* TRIM and DONE are written on the 50 ns grid of linearize to keep the files small, and
-* CLK keeps every time point, since its periods are measured to 0.1 %.
+* TRIM and DONE are written on the 5 ns grid of linearize, and CLK keeps every time point,
+* since its periods are measured to 0.1 %.
+* d_cosim takes no delay here. With delay=200p, ngspice backed up a rejected step past an event
+* at ss_cold and the Icarus shim stopped with a time reversal.
 .control
 save v(clk) v(done) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 50n 1130u 0 5n uic
+tran 5n 1130u uic
 rusage time
 wrdata loop_clk.txt v(clk)
 linearize v(done) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

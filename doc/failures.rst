@@ -59,3 +59,9 @@ Restorer
   of ns that a ring tap spends near threshold. Each latch PMOS is now fed through a series PMOS
   gated by the same input, and the restorer draws 0.19 uA at tt (0.56 uA at ff_hot) against a
   1.2 uA budget (restorer bench in scratch, 60 ns input edges).
+* **Time reversal in the Icarus shim.** In the first full sign-off run the loop bench at ss_cold
+  stopped at 839 us with ``time reversal ... in Icarus Shim VPI``, after ngspice cut back a step
+  by 3e-14 s past a logic event. That deck gave d_cosim ``delay=200p`` and a 50 ns print step.
+  The same circuit without the delay and with a 5 ns print step had run to the end at all three
+  corners, so the loop deck went back to that form. The shim cannot undo a step, so any later
+  change of the deck's timing can bring the fault back.
