@@ -25,10 +25,10 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
 
 ## Results
 
-Figures from `signoff sim signoff/siltagclock.toml BENCH --corner CORNER` on the schematic with
-estimated wire loads (no layout is drawn yet), one bench and corner a run. The loop figures come
-from the same deck run through a scratch configuration before its comments were finished. `make
-test` prints every figure again, with the mismatch samples of the trim rows.
+Figures from `make test` on a clean clone (`signoff run`, schematic with estimated wire loads; no
+layout is drawn yet). The loop figures at ss_cold and ff_hot come from `signoff sim` runs of the
+same loop deck, because that first full run stopped the ss_cold loop in the Icarus shim (see
+`doc/failures.rst`).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -38,11 +38,12 @@ test` prints every figure again, with the mismatch samples of the trim rows.
 | supply_pull at TRIM 128 | 3 % | 0.31 % | 0.42 % | 0.26 % |
 | drift at TRIM 128, -40 to 105 C | 8 % (4 % goal) | 0.32 % | 1.40 % | 1.64 % |
 | startup: error 30 us after a 10 us ramp | 10 % | 0.006 % | 0.012 % | 0.025 % |
-| reference_startup: worst settling | 20 us | 3.44 us | 3.58 us | 3.43 us |
-| supply_current at TRIM 128 | 6 uA (tt) | 3.39 uA | 2.61 uA | 4.91 uA |
+| reference_startup: worst settling | 20 us | 3.41 us | 3.58 us | 3.43 us |
+| supply_current at TRIM 128 | 6 uA (tt) | 3.40 uA | 2.61 uA | 4.91 uA |
 | f at TRIM 128 and 27 C, corner supplies (drift bench) | | 1.910 MHz | 1.636 MHz | 2.244 MHz |
 
-All figures are schematic. The trim search, its model rows and the mismatch rows of the calibrated
+Under ten fixed-seed mismatch samples at tt, f(0) stays at or below 1.167 MHz and f(255) at or
+above 4.864 MHz. All figures are schematic. The trim search, its model rows and the mismatch rows of the calibrated
 error are not built yet (see `signoff/pending`).
 
 ## Blocks
