@@ -26,9 +26,8 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
 ## Results
 
 Figures from `make test` on a clean clone (`signoff run`, schematic with estimated wire loads; no
-layout is drawn yet). The loop figures at ss_cold and ff_hot come from `signoff sim` runs of the
-same loop deck, because that first full run stopped the ss_cold loop in the Icarus shim (see
-`doc/failures.rst`).
+layout is drawn yet). It took 24 minutes on 8 cores, most of it the loop bench, which needs about
+1400 s of ngspice analysis at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
