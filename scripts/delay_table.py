@@ -72,8 +72,8 @@ def ring_run(point, corner, temp, folder, name):
     supply = [-row[1 + STAGES] for row in data]
     level = point["v_rail"] / 2
     start = stop / 3
-    rises = [[t for t in measure.crossings(times, wave, level, "rise") if t > start] for wave in waves]
-    falls = [[t for t in measure.crossings(times, wave, level, "fall") if t > start] for wave in waves]
+    rises = [measure.crossings(times, wave, level, "rise", start) for wave in waves]
+    falls = [measure.crossings(times, wave, level, "fall", start) for wave in waves]
     if len(rises[0]) < 4:
         raise RuntimeError(f"ring did not oscillate in {folder}/{name}")
     first, last = rises[0][0], rises[0][-1]
