@@ -57,7 +57,8 @@ it. Rows, benches and figures are those of ``signoff/siltagclock.toml``.
      - blocks trim_high at a crossing
      - TRIM 255 is all rsil and drifts about -1800 ppm/K once TRIM 128 is compensated, so its
        lowest frequency is at 105 C, which no locked corner runs.
-     - R(0)/R(255) of about 2.35. The trim bench takes the highest f(0) and the lowest f(255)
+     - R(0)/R(255) of about 2.35 (4.0 once the rsil share was set for drift, see
+       doc/temperature.rst). The trim bench takes the highest f(0) and the lowest f(255)
        over -40, 27 and 105 C at every corner.
      - Rows trim_low and trim_high (trim bench).
    * - DR8
@@ -94,7 +95,7 @@ it. Rows, benches and figures are those of ``signoff/siltagclock.toml``.
      - The rail was said to fall at 0.15 mV/us after a trim step. The unit was wrong: 0.76 uA
        into 5 pF is 0.15 V/us.
      - None needed. Trim settling within 0.1 % in 5 us stays a budget.
-     - The loop bench prints ``settle_us`` after the first SAR decision: 6.1 us at tt for the
+     - The loop bench prints ``settle_us`` after the first SAR decision: 6.1 us at tt (schematic) for the
        largest step (TRIM 128 to 192), over the 5 us budget and inside the 20 us gap. Listed in
        doc/failures.rst.
    * - R1

@@ -11,9 +11,11 @@ Reference
   the reference needed 19 us to settle after EN rose (refstart bench). The mirror was cut to
   L = 5 um (gm/ID 14), which gives 3.4 us.
 * **Start-up stalled with one injector.** Feeding only the NMOS gate line left the NMOS cascode bias
-  at zero, and the reference stayed off. A second small PMOS injector now feeds the cascode bias.
+  at zero, and the reference stayed off (scratch start-up run). A second small PMOS injector now
+  feeds the cascode bias.
 * **Trim code bent at ff_hot.** With the LSB segment at the top of the string, the 14 nA gate
-  current of the 64-finger switch crossed the whole string. The LSB end now sits at VSS.
+  current of the 64-finger switch crossed the whole string (scratch operating-point run at ff_hot).
+  The LSB end now sits at VSS.
 * **Drift 6.2 %.** The first cut put 58 % rsil into R at TRIM 128, so TC(R) was +1869 ppm/K and
   the drift bench gave 6.17 % (2.052 to 1.838 MHz). The section was cut to 31 units (38 %), and
   the drift bench gives 0.32 %. The reasoning is in ``doc/temperature.rst``.
@@ -25,9 +27,10 @@ Rail and ring
   overlapped by 0.02 V at ss_cold (``tables/delay_ss_cold.csv``), so the ring would leave the
   regime in which the rail sets the swing. The rail stack was raised to 0.88 V at tt (0.96 V at
   ss_cold), which leaves a 0.14 V margin there. This is short of the 0.2 V that the architecture
-  asks for, because the IRAIL mirror needs the follower gate low. It stays open for the corner work.
+  asks for, because the IRAIL mirror needs the follower gate low (``scripts/char_ring.py --corner
+  ss_cold``). It stays open for the corner work.
 * **Slow PMOS bias after a trim step.** The starving PMOS at L = 5 um let BIASP take 4 us to
-  settle. At L = 2 um it takes under 1 us.
+  settle (scratch trim-step run with bench currents). At L = 2 um it takes under 1 us.
 
 Benches
 -------
