@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/siltagclock.toml
+CORE := signoff/core.toml
 BUILD := build
+JOBS ?= $(shell nproc)
 
-.PHONY: setup tables characterise cosim loop test clean
+.PHONY: setup tables characterise cosim layout loop test crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,14 +26,42 @@ $(BUILD)/cosim/loop.vvp: benches/loop_top.sv rtl/tagclock_cal.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+# DRAWN CORE
+# Magic's netlist of the core is reduced (fingers merged, dummies dropped) before the benches use it.
+layout: $(BUILD)/extracted/core_reduced.spice
+
+$(BUILD)/gds/core.gds: layout/*.py
+	$(PYTHON) layout/core.py $@
+
+$(BUILD)/extracted/core_reduced.spice: $(BUILD)/gds/core.gds layout/extract.toml cells/core.spice cells/ref.spice cells/rstring.spice cells/ring.spice siltagclock/reduce.py
+	signoff extract layout/extract.toml core
+	$(PYTHON) -m siltagclock.reduce $(BUILD)/extracted/core.spice $@
+
 # MAIN JOB: CALIBRATION LOOP AT TYPICAL
-loop: setup cosim
+loop: setup cosim layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # TESTS AND SIGN-OFF
-test: setup cosim
+# The drawn core's configuration is short, so it runs beside the long one on two of the cores.
+test: setup cosim layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	signoff run -j 2 $(CORE) > $(BUILD)/core.signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); status=$$?; \
+	wait $$core; core_status=$$?; cat $(BUILD)/core.signoff.log; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	[ $$status -eq 0 ] && [ $$core_status -eq 0 ]
+
+# CROSSINGS AND MISMATCH, OUTSIDE CI
+crossings: setup cosim layout
+	signoff sim -j $(JOBS) --samples 0 --out $(BUILD)/crossings/low crossings/crossings.toml trim drift pull startup --corner ff_bcs_hot_low
+	signoff sim -j $(JOBS) --samples 0 --out $(BUILD)/crossings/passives crossings/crossings.toml trim drift --corner ff_wcs,ss_bcs
+	signoff sim -j $(JOBS) --samples 0 --out $(BUILD)/crossings/skew crossings/crossings.toml trim --corner sf_low,fs_low,ss_cold_2v5
+	for corner in sf_cold sf_hot fs_cold fs_hot; do \
+	  $(PYTHON) scripts/char_ring.py --corner $$corner --trip-only --work $(BUILD)/crossings/trip || exit 1; \
+	done
+
+mismatch: setup cosim layout
+	signoff sim -j $(JOBS) --out $(BUILD)/mismatch crossings/mismatch.toml drift pull --corner tt --samples 10
 
 clean:
 	rm -rf $(BUILD)

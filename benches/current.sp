@@ -1,30 +1,34 @@
-* supply current of the oscillator at TRIM 128, over whole CLK periods
+* supply current at two TRIM codes about 2.2 MHz, over whole CLK periods
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../cells/ref.spice
-.include ../cells/rstring.spice
-.include ../cells/ring.spice
-.include ../cells/rail.spice
-.include ../cells/restorer.spice
-.include ../cells/wireloads.spice
-.include ../cells/osc.spice
-.include fixture.spice
+.include $ROOT/cells/osc.spice
+.include $ROOT/benches/fixture.spice
 
-.param vdd=2.3 vddd=1.2 trim=128
+.param vdd=2.3 vddd=1.2 trim=120
+.param vhigh={0.999*vddd}
 .options method=trap reltol=1e-4
+
+* VDDO feeds the oscillator's VDDD pin alone, so its current is read apart from the drivers.
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 vddo vddo 0 pwl(0 0 1u {vddd})
-ven endrive 0 pwl(0 0 2u 0 2.005u {vddd})
+ven endrive 0 pwl(0 0 2u 0 2.005u {vhigh})
 ren endrive enin 1k
 x1 vdd vddo vddd 0 enin clkroot osc_fixture trim={trim}
 
 .control
-save v(clkroot) i(vdd) i(vddo)
-tran 5n 30u uic
-wrdata current.txt v(clkroot) i(vdd) i(vddo)
+save v(clkroot) v(x1.clk) v(vdd) v(vddd) i(vdd) i(vddo)
+foreach code 120 152
+  alterparam trim=$code
+  reset
+  set name = "current_{$code}.txt"
+  echo case current_{$code}
+  tran 5n 30u uic
+  rusage time
+  wrdata $name v(clkroot) v(x1.clk) v(vdd) v(vddd) i(vdd) i(vddo)
+end
 .endc
 .end

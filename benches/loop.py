@@ -1,13 +1,12 @@
 """Figures of the calibration loop bench, from the waveforms that benches/loop.sp writes."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from siltagclock import measure  # noqa: E402
+from siltagclock import measure, post  # noqa: E402
 
 TARGET_HZ = 2.2e6
 TRIM_BITS = [f"trim{bit}" for bit in range(7, -1, -1)]
@@ -21,8 +20,10 @@ SETTLE_TOLERANCE = 1e-3
 SETTLE_REFERENCE = (60e-6, 120e-6)
 SETTLE_PERIODS = 4
 
-# The final frequency is taken from 5 us after DONE, the settling budget of a trim step, to the end of the run.
+# The final frequency is taken from 5 us after DONE, the settling budget of a trim step, to the end of
+# the run, and is trusted only where both halves of that window agree.
 FINAL_DELAY = 5e-6
+FINAL_AGREE = 2e-3
 
 
 def code_at(logic, index, level):
@@ -42,7 +43,7 @@ def first_change(logic, level, after):
 
 
 def figures(folder):
-    clock = measure.read_wrdata(folder / "loop_clk.txt", ["clk"])
+    clock = measure.read_wrdata(folder / "loop_clk.txt", ["clk", "vddd"])
     logic = measure.read_wrdata(folder / "loop_logic.txt", ["done", *TRIM_BITS])
     time, clk = clock["time"], clock["clk"]
 
@@ -62,18 +63,21 @@ def figures(folder):
     if not done:
         print("DONE never rose, so the loop has no final error")
         return
-    final = measure.frequency(time, clk, level, done[0] + FINAL_DELAY, time[-1])
+    window = (done[0] + FINAL_DELAY, time[-1])
+    middle = sum(window) / 2
+    final = measure.frequency(time, clk, level, *window)
+    halves = [measure.frequency(time, clk, level, *part) for part in ((window[0], middle), (middle, window[1]))]
+    if abs(halves[1] / halves[0] - 1) > FINAL_AGREE:
+        raise measure.MeasureError(f"CLK still moves after DONE: {halves[0] / 1e6:.5g} then {halves[1] / 1e6:.5g} MHz")
+    low, high, rise, fall = post.clk_levels(clock, window, "loop")
     yield "trim_final", code_at(logic, len(logic["time"]) - 1, level)
     yield "f_final_mhz", final / 1e6
     yield "error_pct", measure.error_pct(final, TARGET_HZ)
     yield "done_us", done[0] * 1e6
-
-
-def analysis_time(folder):
-    """ngspice's own analysis time from the run log, where the deck asked for it."""
-    log = folder / "run.log"
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace")) if log.is_file() else []
-    return float(found[-1]) if found else None
+    yield "clk_low_pct", low * 100
+    yield "clk_high_pct", high * 100
+    yield "clk_rise_ns", rise * 1e9
+    yield "clk_fall_ns", fall * 1e9
 
 
 def main():
@@ -84,7 +88,7 @@ def main():
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    seconds = analysis_time(folder)
+    seconds = post.analysis_seconds(folder)
     if seconds is not None:
         print(f"analysis_s = {seconds:.4g}")
     return 0

@@ -7,6 +7,8 @@
 .include $ROOT/cells/osc.spice
 
 .param vdd=2.3 vddd=1.2
+* logic high 0.1 % below VDDD, as in benches/fixture.spice
+.param vhigh={0.999*vddd}
 * ngspice drops trtol to 1 once XSPICE devices are present, which doubles the time points.
 * xtrtol=7 keeps the trtol of the other benches, so their frequencies compare.
 .options method=trap reltol=1e-4 xtrtol=7
@@ -16,24 +18,25 @@ vvdd vdd 0 pwl(0 0 1u {vdd})
 vvddd vddd 0 pwl(0 0 1u {vddd})
 
 * BENCH CONTROLS
-* EN at 2 us, RSTN at 20 us, then eight 116 us CAL pulses (50 % points) every 136 us from 42 us
-ven en_src 0 pwl(0 0 2u 0 2.005u {vddd})
-vrstn rstn_src 0 pwl(0 0 20u 0 20.005u {vddd})
+* EN at 2 us, RSTN at 20 us, then eight 116 us CAL pulses (50 % points) every 126 us from 42 us.
+* The 10 us gaps are the shortest that the datasheet allows.
+ven en_src 0 pwl(0 0 2u 0 2.005u {vhigh})
+vrstn rstn_src 0 pwl(0 0 20u 0 20.005u {vhigh})
 vcal cal_src 0 pwl(0 0
-+ 42u 0 42.005u {vddd} 158u {vddd} 158.005u 0
-+ 178u 0 178.005u {vddd} 294u {vddd} 294.005u 0
-+ 314u 0 314.005u {vddd} 430u {vddd} 430.005u 0
-+ 450u 0 450.005u {vddd} 566u {vddd} 566.005u 0
-+ 586u 0 586.005u {vddd} 702u {vddd} 702.005u 0
-+ 722u 0 722.005u {vddd} 838u {vddd} 838.005u 0
-+ 858u 0 858.005u {vddd} 974u {vddd} 974.005u 0
-+ 994u 0 994.005u {vddd} 1110u {vddd} 1110.005u 0)
++ 42u 0 42.005u {vhigh} 158u {vhigh} 158.005u 0
++ 168u 0 168.005u {vhigh} 284u {vhigh} 284.005u 0
++ 294u 0 294.005u {vhigh} 410u {vhigh} 410.005u 0
++ 420u 0 420.005u {vhigh} 536u {vhigh} 536.005u 0
++ 546u 0 546.005u {vhigh} 662u {vhigh} 662.005u 0
++ 672u 0 672.005u {vhigh} 788u {vhigh} 788.005u 0
++ 798u 0 798.005u {vhigh} 914u {vhigh} 914.005u 0
++ 924u 0 924.005u {vhigh} 1040u {vhigh} 1040.005u 0)
 ren en_src en_pad 1k
 rrstn rstn_src rstn_pad 1k
 rcal cal_src cal_pad 1k
 xen en en_pad vddd 0 sg13g2_buf_1
-xrstn rstn rstn_pad vddd 0 sg13g2_buf_1
 xcal cal cal_pad vddd 0 sg13g2_buf_1
+
 
 * OSCILLATOR
 xosc vdd vddd 0 en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk osc
@@ -45,14 +48,15 @@ xpins clk_root 0 cap_cmim w=7.15u l=7.15u
 
 * LOGIC
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
-.model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=150p t_fall=150p
+.model to_analog dac_bridge out_low=0 out_high={vhigh} t_rise=150p t_fall=150p
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/loop.vvp"]
-ainputs [clk_root rstn en cal] [clk_d rstn_d en_d cal_d] to_logic
+ainputs [clk_root rstn_pad en cal] [clk_d rstn_d en_d cal_d] to_logic
 asearch [clk_d rstn_d en_d cal_d] [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d] search
 aoutputs [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d]
 + [trim7_q trim6_q trim5_q trim4_q trim3_q trim2_q trim1_q trim0_q done_q] to_analog
 
-* TRIM AND DONE DRIVERS
+* TRIM DRIVERS
+* RSTN and DONE only meet the logic, so they take no kit buffer.
 xtrim7 trim7 trim7_q vddd 0 sg13g2_buf_1
 xtrim6 trim6 trim6_q vddd 0 sg13g2_buf_1
 xtrim5 trim5 trim5_q vddd 0 sg13g2_buf_1
@@ -61,7 +65,6 @@ xtrim3 trim3 trim3_q vddd 0 sg13g2_buf_1
 xtrim2 trim2 trim2_q vddd 0 sg13g2_buf_1
 xtrim1 trim1 trim1_q vddd 0 sg13g2_buf_1
 xtrim0 trim0 trim0_q vddd 0 sg13g2_buf_1
-xdone done done_q vddd 0 sg13g2_buf_1
 
 * The operating point of the whole circuit does not converge, so the run starts from uic
 * with ramped supplies.
@@ -70,11 +73,11 @@ xdone done done_q vddd 0 sg13g2_buf_1
 * d_cosim takes no delay here. With delay=200p, ngspice backed up a rejected step past an event
 * at ss_cold and the Icarus shim stopped with a time reversal.
 .control
-save v(clk) v(done) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 5n 1130u uic
+save v(clk) v(vddd) v(done_q) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 5n 1060u uic
 rusage time
-wrdata loop_clk.txt v(clk)
-linearize v(done) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-wrdata loop_logic.txt v(done) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata loop_clk.txt v(clk) v(vddd)
+linearize v(done_q) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata loop_logic.txt v(done_q) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

@@ -100,5 +100,4 @@ XR29 rsil28 rsil29 VSS rsil w=0.5u l=100u b=0 m=1
 XR30 rsil29 rsil30 VSS rsil w=0.5u l=100u b=0 m=1
 XR31 rsil30 RT VSS rsil w=0.5u l=100u b=0 m=1
 
-xwires gate_p gate_n cascode_n cascode_p drain2 source2 drain_p2 stack_n ring_tap en_b latch disable start_b inject EN RT IRING IRAIL VSS ref_wires
 .ends

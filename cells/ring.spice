@@ -28,5 +28,4 @@ XSTAGE3 RAIL VSS IRING BIASP N2 N3 ring_stage
 XSTAGE4 RAIL VSS IRING BIASP N3 N4 ring_stage
 XSTAGE5 RAIL VSS IRING BIASP N4 OUTP ring_stage
 
-xwires OUTP OUTN N2 N3 N4 IRING BIASP RAIL VSS ring_wires
 .ends ring

@@ -96,5 +96,4 @@ XR0_2 tap1 VSS VSS rppd w=1u l=8.1u b=0 m=1
 XR0_3 tap1 VSS VSS rppd w=1u l=8.1u b=0 m=1
 XM0 tap1 TRIM0 VSS VSS sg13_lv_nmos w=83.2u l=0.13u ng=128 as=28.29p ad=28.29p ps=167.1u pd=167.1u
 
-xwires RT tap7 tap6 tap5 tap4 tap3 tap2 tap1 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS rstring_wires
 .ends

@@ -3,8 +3,10 @@ Design review
 
 The architecture was reviewed once before any design work, by reading the specification and the
 plan and working concrete cases through them. Nothing was simulated in that review. A second
-reading of the plan added the cases R1 to R3. Each finding is kept below with the run that covers
-it. Rows, benches and figures are those of ``signoff/siltagclock.toml``.
+reading of the plan added the cases R1 to R3, and a review of the first circuit (its netlists,
+benches and measurement code, read beside the waveforms of a sign-off run) added R4 to R12. Each
+finding is kept below with the run or test that covers it. Rows, benches and figures are those of
+``signoff/siltagclock.toml`` and ``signoff/core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -104,15 +106,20 @@ it. Rows, benches and figures are those of ``signoff/siltagclock.toml``.
        pass every row on the schematic core.
      - A configuration of kind analog for the drawn core, with DRC, LVS and the trim search on
        the extracted netlist, comes with the layout.
-     - Pending (``core_layout`` in signoff/pending). Not built yet.
+     - ``signoff/core.toml`` (kind analog): DRC, LVS and extraction of the core drawn by
+       ``layout/core.py``. Every bench of ``signoff/siltagclock.toml`` simulates the extracted
+       core. The planted fault ``fault_layout`` shorts one unit of the TRIM6 segment by metal and
+       must fail LVS.
    * - R2
      - blocks reference_startup
      - Settling measured against the end of the run passes a reference that never starts,
        because its current stays flat at zero.
      - The refstart bench measures every case against a separately solved running state at
        the same corner, and prints no figure when the current never enters the 5 % band.
-     - Row reference_startup (refstart bench). A copy of the bench with EN held low printed
-       no figure.
+     - Row reference_startup (refstart bench, now on the drawn core in ``signoff/core.toml``).
+       A copy of the bench with EN held low printed no figure. The settling arithmetic is in
+       ``siltagclock/post.py`` and ``tests/test_post.py`` feeds it a current that never starts,
+       which must fail.
    * - R3
      - function
      - A first CAL pulse 0.5 us after RSTN rises is already high when the synchronous release
@@ -123,3 +130,67 @@ it. Rows, benches and figures are those of ``signoff/siltagclock.toml``.
        the case: with CAL rising 0.5 us after RSTN, DONE stayed low after eight pulses; with
        10 us it rose at TRIM 129. The loop bench keeps a 22 us gap. The logic bench at that
        limit is pending.
+   * - R4
+     - blocks drift, trim
+     - A temperature or supply sweep that silently stays at one condition reads a drift near 0 %,
+       so the first cut's 6.17 % would have passed.
+     - Every oscillator deck names each case in its log before the analysis, and the post script
+       checks the case's temperature against ngspice's ``Doing analysis at TEMP`` line. Every case
+       file carries VDD and VDDD, which must equal the case's supplies within 5 mV.
+     - ``tests/test_post.py``: a trim and a drift run logged at one temperature fail, a log
+       missing fails, and a pull file with the wrong supplies fails.
+   * - R5
+     - margin
+     - ``post.current``, ``post.startup`` and ``post.pull`` had no known-answer test, so a sign slip
+       on one rail (2.66 instead of 3.40 uA) passed, and the refstart arithmetic lived in the deck.
+     - Known-answer tests with unequal rails in ngspice's sign convention, the worst case in both
+       orders, and the refstart arithmetic moved into ``post.refstart``.
+     - ``tests/test_post.py`` (current at two codes in both orders, start-up tail, pull against
+       the middle case in both orders, refstart settling and its slowest case in two places).
+   * - R6
+     - blocks startup
+     - With a 50 us tail of 25 %, the error at 40 us is 13.7 %, read as 9.2 % against the same
+       run's 90 to 100 us window.
+     - The final frequency counts only if 80 to 90 us and 90 to 100 us agree within 0.2 %, and the
+       figure is the worst run of four periods from 40 us on.
+     - Row startup; ``tests/test_post.py`` holds that tail, which must fail, and a 10 us tail with
+       a known error.
+   * - R7
+     - blocks function
+     - Only the clock root after a kit buffer was saved, so a weak restorer (CLK high at 0.85 V)
+       passed every row.
+     - Every oscillator bench saves the restorer's CLK and fails unless it swings below 10 % and
+       above 90 % of VDDD. The 10 to 90 % edge times are printed.
+     - Every oscillator bench (``clk_low_pct``, ``clk_high_pct``, ``clk_rise_ns``,
+       ``clk_fall_ns``); tests with a CLK peaking at 0.85 V in the post scripts and the loop.
+   * - R8
+     - margin
+     - Current was taken at TRIM 128 while tt calibrates near TRIM 151, about 1.2 times the current.
+     - The current bench runs TRIM 120 and 152, which bracket 2.2 MHz at tt, and interpolates log
+       current against log frequency. It gives no figure where the codes do not bracket 2.2 MHz.
+     - Row supply_current; ``tests/test_post.py``.
+   * - R9
+     - margin
+     - Ring NMOS off-leakage at ff MOS, wcs passives and 105 C was estimated to give 5 to 6.5 %
+       drift.
+     - Run that crossing. See ``doc/temperature.rst`` for the leakage term.
+     - ``make crossings`` (drift bench at ``ff_wcs``), recorded in ``doc/crossings.rst``.
+   * - R10
+     - not reproduced
+     - A reference collapsed by a VDD dip was thought never to restart.
+     - Brown-out cases (VDD to 0.6 V and to 1.2 V for 30 us, then an EN cycle) in the reference
+       start-up bench.
+     - Row reference_startup on the drawn core.
+   * - R11
+     - cosmetic
+     - Above TRIM 230 at ss_cold the reference cascodes leave saturation, so f follows VDD.
+     - Trim bench at ss_cold with VDD 2.5 V as a crossing.
+     - ``make crossings`` (corner ``ss_cold_2v5``), recorded in ``doc/crossings.rst``.
+   * - R12
+     - blocks CI
+     - The loop bench took about 1450 s at each corner and CI 24.7 minutes before extraction, the
+       core configuration and the trim search.
+     - The loop deck lost the kit buffers of RSTN and DONE (they fed only the logic), its CAL gaps
+       went to 10 us, and its run ends 20 us after the last pulse. Both configurations run side
+       by side. The step limit stays at 5 ns.
+     - CI wall time and the loop's analysis time in the README.

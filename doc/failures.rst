@@ -16,6 +16,27 @@ Reference
 * **Trim code bent at ff_hot.** With the LSB segment at the top of the string, the 14 nA gate
   current of the 64-finger switch crossed the whole string (scratch operating-point run at ff_hot).
   The LSB end now sits at VSS.
+* **Trim step settled in 6.5 us.** The first SAR step (TRIM 128 to 192) settled to 0.1 % in
+  6.1 to 6.5 us in the loop bench against the 5 us budget. A scratch trim-step bench (oscillator on
+  the schematic, TRIM 128 to 192 at 20 us, runs of four periods) gave 6.48 us at tt, 6.34 us at
+  ss_cold and 6.50 us at ff_hot. Every reference node, IRING, BIASP and RAIL decayed with one time
+  constant of 0.95 us at tt, set by the gate capacitance of the two mirror lines and stretched by
+  the reference's own positive loop gain. Three attempts were recorded in that bench:
+
+  - The PMOS mirror and every device on gate_p at half W and half L (same density): 4.63 us at tt,
+    4.64 us at ss_cold, 4.81 us at ff_hot. f(128) moved by -0.33 % and the pull over VDD stayed at
+    0.12 %.
+  - The NMOS pair and the devices copying its density at half W and half L: 3.86, 3.81 and
+    4.09 us, but the pair then has 25 um2 of gate against the 100 um2 that its matching needs.
+  - Twice the current in the cascode_p bias leg: 6.45 us, no change.
+
+  The first attempt was drawn and taken into the core, and the reference start-up bench on the
+  drawn core then found the reference stuck at 1.2 nA after the 1 ms VDD ramp at ss_cold. A probe
+  run of that case (scratch, extracted and schematic core alike) showed start_b following VDD up
+  to 1.5 V, because the mirror's leakage-level current through XMPW charges it during a slow ramp,
+  so the injectors turned off before the loop could start. The same run with the mirror at
+  L = 5 um started and reached 0.429 uA by the end of the ramp. The mirror went back to L = 5 um
+  and the settling budget stays open in ``signoff/pending`` with these three attempts.
 * **Drift 6.2 %.** The first cut put 58 % rsil into R at TRIM 128, so TC(R) was +1869 ppm/K and
   the drift bench gave 6.17 % (2.052 to 1.838 MHz). The section was cut to 31 units (38 %), and
   the drift bench gives 0.32 %. The reasoning is in ``doc/temperature.rst``.
@@ -28,7 +49,15 @@ Rail and ring
   regime in which the rail sets the swing. The rail stack was raised to 0.88 V at tt (0.96 V at
   ss_cold), which leaves a 0.14 V margin there. This is short of the 0.2 V that the architecture
   asks for, because the IRAIL mirror needs the follower gate low (``scripts/char_ring.py --corner
-  ss_cold``). It stays open for the corner work.
+  ss_cold``). The attempts that followed are in the next item.
+* **Trip margin short at ss_cold, three attempts.** ``scripts/char_ring.py --trip-only`` gives a
+  margin of 0.139 V at ss_cold (schematic) against the 0.2 V budget. Longer switching devices
+  (L = 1 um: 0.147 V, L = 2 um: 0.132 V) and a wider PMOS with a narrower NMOS (0.130 V) did not
+  help, because Vtn + abs(Vtp) at ss_cold sits close to the rail whatever the sizes (scratch runs
+  of the trip and rail benches with copies of the ring). The margin can only grow with the rail,
+  which the IRAIL mirror's headroom at 2.1 V holds down. The ring meets every row at ss_cold and
+  at the skewed crossings (``doc/crossings.rst``), so the budget stays open in
+  ``signoff/pending``.
 * **Slow PMOS bias after a trim step.** The starving PMOS at L = 5 um let BIASP take 4 us to
   settle (scratch trim-step run with bench currents). At L = 2 um it takes under 1 us.
 
@@ -54,6 +83,19 @@ Benches
   from 1.91 to 2.99 MHz, and the loop bench gives ``settle_us`` of 6.1 us to 0.1 %, against the
   5 us budget. It is still well inside the 20 us gap, so the count is not disturbed. Single periods
   scatter by about 0.1 % from time-step noise, so the bench judges runs of four periods.
+
+Layout
+------
+
+* **Extracted core five times slower.** Magic writes every finger and every dummy as a device of
+  its own, so the extracted core held 526 devices against 165 in its schematic, and the first trim
+  case at tt took 80 s against 23 s on the schematic. ``siltagclock/reduce.py`` merges parallel
+  fingers (summing width and junctions) and drops dummies before the benches see the netlist,
+  which keeps every capacitor. The reduced netlist matches the schematic in LVS.
+* **Mirror well cut off from VDD.** With the mirror at L = 2.5 um (a settling attempt, since
+  reverted) the NWell and its tie strips, which end 0.7 um past the last PMOS, stopped short of the
+  VDD spine, so LVS found the well on a net of its own and DRC found two Via1 without Metal1 around
+  them. The drawing depends on the last PMOS reaching past the spine, which it does at L = 5 um.
 
 Restorer
 --------

@@ -65,3 +65,18 @@ R(0)/R(255) grew from 2.34 to 4.03, because TRIM 255 leaves only the rsil sectio
 is therefore wider than planned, and the code step is larger. At the code where ss_cold is expected
 to calibrate (near 170), one LSB is about 0.75 % in f, within the 0.8 % that the search allows.
 The curvature and the corner spread of the drift are still to be measured at ss_cold and ff_hot.
+
+Ring NMOS leakage at 105 C
+--------------------------
+
+While a stage's output rises, its switching NMOS (W 2 um, L 0.5 um) is off but still conducts
+from the output into the starving NMOS. A DC run of that device alone (scratch operating point,
+V_GS = 0, V_DS at the rail) gives 41 nA at ff and 105 C (0.79 V) and 0.49 nA at tt and 27 C
+(0.88 V). Against a pull-up of about 0.5 uA this takes up to 8 % of the rising edge's current at
+the fast and hot end, so the leakage term of the drift is
+
+    D_leak = -0.5 * I_leak(T) / I_ring
+
+so with 41 nA against 0.5 uA the period grows by about 4 % at ff and 105 C, and at tt the term
+is below 0.1 %. It is worst where IRING is smallest, with ff MOS and wcs passives (about 0.43 uA
+at TRIM 128). The drift bench at that crossing is recorded in ``doc/crossings.rst``.

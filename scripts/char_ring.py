@@ -101,15 +101,26 @@ def temperature_figures(prefix, frequencies):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default="build/char_ring")
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted({**spice.CORNERS, **spice.CROSSINGS}))
+    parser.add_argument("--trip-only", action="store_true", help="only the trip margin, on the rail of a single run")
     parser.add_argument("--wires", default=str(ROOT / "cells/wireloads.spice"))
     args = parser.parse_args()
     work = Path(args.work) / args.corner
     corner = args.corner
-    vdd = spice.CORNERS[corner]["vdd"]
+    spec = {**spice.CORNERS, **spice.CROSSINGS}[corner]
+    vdd = spec["vdd"]
     wires = Path(args.wires).resolve()
     if not wires.exists():
         parser.error(f"no wire loads at {wires}")
+
+    if args.trip_only:
+        run = real_rail(corner, spec["temp"], vdd, IRAIL, work, "rail_trip", wires)
+        low, high = trip(corner, spec["temp"], run["rail"], work, wires)
+        print(f"v_rail_v = {run['rail']:.4f}")
+        print(f"trip_vin_n_v = {low:.4f}")
+        print(f"trip_vin_p_v = {high:.4f}")
+        print(f"trip_margin_v = {high - low:.4f}")
+        return
 
     # REAL RAIL AGAINST TEMPERATURE
     railed = [real_rail(corner, temp, vdd, IRAIL, work, f"rail_t{index}", wires) for index, temp in enumerate(TEMPS)]
@@ -160,7 +171,7 @@ def main():
     print(f"i_vdd_ua = {nominal['i_vdd'] * 1e6:.4f}")
 
     # TRIP MARGIN AT THE CORNER TEMPERATURE
-    temp = spice.CORNERS[corner]["temp"]
+    temp = spec["temp"]
     v_rail = railed[TEMPS.index(temp)]["rail"] if temp in TEMPS else v_fixed
     low, high = trip(corner, temp, v_rail, work, wires)
     print(f"trip_vin_n_v = {low:.4f}")

@@ -152,3 +152,27 @@ def mean_over(time, value, start, stop):
     points = [(start, at(start))] + [(t, v) for t, v in zip(time, value) if start < t < stop] + [(stop, at(stop))]
     area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
     return area / (stop - start)
+
+
+def edge_times(time, value, low, high, edge="rise", start=None, stop=None):
+    """Duration of each full edge from low to high (rise) or high to low (fall) that ends in the window."""
+    first, last = (low, high) if edge == "rise" else (high, low)
+    begins = crossings(time, value, first, edge)
+    ends = crossings(time, value, last, edge, start, stop)
+    found = []
+    for end in ends:
+        earlier = [moment for moment in begins if moment <= end]
+        if earlier:
+            found.append(end - earlier[-1])
+    return found
+
+
+def interpolate_log(x, points):
+    """y at x on the straight line through two (x, y) points in log-log axes; x must lie between them."""
+    (x0, y0), (x1, y1) = sorted(points)
+    if not x0 <= x <= x1:
+        raise MeasureError(f"{x:g} lies outside {x0:g} to {x1:g}")
+    if min(x0, y0, y1) <= 0 or x0 == x1:
+        raise MeasureError("log interpolation needs two distinct positive points")
+    share = math.log(x / x0) / math.log(x1 / x0)
+    return math.exp(math.log(y0) + share * math.log(y1 / y0))

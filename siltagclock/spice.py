@@ -13,10 +13,16 @@ CORNERS = {
     "ff_hot": dict(process="ff", vdd=2.5, vddd=1.32, temp=105, res="bcs", cap="bcs"),
 }
 
+# Crossings of process and temperature outside the locked corners, at the low supplies
+CROSSINGS = {
+    f"{process}_{name}": dict(process=process, vdd=2.1, vddd=1.08, temp=temp, res="typ", cap="typ")
+    for process in ("sf", "fs") for name, temp in (("cold", -40), ("hot", 105))
+}
+
 
 def header(corner, temp=None, mismatch=False):
     """Model libraries, temperature and supply parameters of one corner."""
-    spec = CORNERS[corner]
+    spec = {**CORNERS, **CROSSINGS}[corner]
     end = "_mismatch" if mismatch else ""
     folder = MODELS / "models"
     lines = [

@@ -5,27 +5,19 @@ import pytest
 
 from siltagclock import measure
 
+from waves import clock_rows
+
 SPEC = importlib.util.spec_from_file_location("loop_post", Path(__file__).parents[1] / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
 
 
-def write_run(folder, step_at=160e-6, done_at=300e-6, stop=400e-6, before=1.9e6, after=2.2022e6, code=151):
+def write_run(folder, step_at=160e-6, done_at=300e-6, stop=400e-6, before=1.9e6, after=2.2022e6, code=151,
+              settled_after=None, high=1.0):
     """A loop run: CLK at `before` until the first decision, then at `after`; TRIM and DONE on a 50 ns grid."""
-    rows, phase, moment, step = [], 0.0, 0.0, 1 / after / 40
-    while moment <= stop:
-        phase_in_period = phase % 1.0
-        if phase_in_period < 0.1:
-            level = phase_in_period / 0.1
-        elif phase_in_period < 0.5:
-            level = 1.0
-        elif phase_in_period < 0.6:
-            level = 1 - (phase_in_period - 0.5) / 0.1
-        else:
-            level = 0.0
-        rows.append(f"{moment:.12e} {1.2 * level:.6f}")
-        phase += step * (before if moment < step_at else after)
-        moment += step
+    law = (lambda moment: before if moment < step_at else after) if settled_after is None else \
+        (lambda moment: before if moment < step_at else after if moment < settled_after else after * 1.01)
+    rows = [f"{moment:.12e} {1.2 * level * high:.6f} {moment:.12e} 1.2" for moment, level in clock_rows(law, stop, 40, edge=0.1)]
     (folder / "loop_clk.txt").write_text("\n".join(rows) + "\n")
 
     logic = []
@@ -71,4 +63,16 @@ def test_missing_logic_file_fails(tmp_path):
     write_run(tmp_path, stop=200e-6)
     (tmp_path / "loop_logic.txt").unlink()
     with pytest.raises(measure.MeasureError):
+        dict(loop.figures(tmp_path))
+
+
+def test_clock_still_moving_after_done_fails(tmp_path):
+    write_run(tmp_path, settled_after=370e-6)
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        dict(loop.figures(tmp_path))
+
+
+def test_weak_clk_in_the_loop_fails(tmp_path):
+    write_run(tmp_path, high=0.85 / 1.2)
+    with pytest.raises(measure.MeasureError, match="CLK swings"):
         dict(loop.figures(tmp_path))
