@@ -42,10 +42,10 @@ loop: setup cosim layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # TESTS AND SIGN-OFF
-# The drawn core's configuration is short, so it runs beside the long one on two of the cores.
+# The drawn core's configuration runs beside the long one, on three of the cores.
 test: setup cosim layout
 	$(PYTHON) -m pytest -q tests
-	signoff run -j 2 $(CORE) > $(BUILD)/core.signoff.log 2>&1 & core=$$!; \
+	signoff run -j 3 $(CORE) > $(BUILD)/core.signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); status=$$?; \
 	wait $$core; core_status=$$?; cat $(BUILD)/core.signoff.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \

@@ -9,7 +9,7 @@
 
 .param vdd=2.3 vddd=1.2 trim=120
 .param vhigh={0.999*vddd}
-.options method=trap reltol=1e-4
+.options method=gear reltol=1e-4
 
 * VDDO feeds the oscillator's VDDD pin alone, so its current is read apart from the drivers.
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -26,7 +26,7 @@ foreach code 120 152
   reset
   set name = "current_{$code}.txt"
   echo case current_{$code}
-  tran 5n 30u uic
+  tran 5n 22u uic
   rusage time
   wrdata $name v(clkroot) v(x1.clk) v(vdd) v(vddd) i(vdd) i(vddo)
 end

@@ -36,7 +36,7 @@ rrstn rstn_src rstn_pad 1k
 rcal cal_src cal_pad 1k
 xen en en_pad vddd 0 sg13g2_buf_1
 xcal cal cal_pad vddd 0 sg13g2_buf_1
-
+xrstn rstn rstn_pad vddd 0 sg13g2_buf_1
 
 * OSCILLATOR
 xosc vdd vddd 0 en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk osc
@@ -50,13 +50,14 @@ xpins clk_root 0 cap_cmim w=7.15u l=7.15u
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vhigh} t_rise=150p t_fall=150p
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/loop.vvp"]
-ainputs [clk_root rstn_pad en cal] [clk_d rstn_d en_d cal_d] to_logic
+ainputs [clk_root rstn en cal] [clk_d rstn_d en_d cal_d] to_logic
 asearch [clk_d rstn_d en_d cal_d] [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d] search
 aoutputs [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d]
 + [trim7_q trim6_q trim5_q trim4_q trim3_q trim2_q trim1_q trim0_q done_q] to_analog
 
-* TRIM DRIVERS
-* RSTN and DONE only meet the logic, so they take no kit buffer.
+* TRIM AND DONE DRIVERS
+* RSTN and DONE only meet the logic, but runs at tt without their kit buffers stopped with a time
+* step too small, so both stay.
 xtrim7 trim7 trim7_q vddd 0 sg13g2_buf_1
 xtrim6 trim6 trim6_q vddd 0 sg13g2_buf_1
 xtrim5 trim5 trim5_q vddd 0 sg13g2_buf_1
@@ -65,6 +66,7 @@ xtrim3 trim3 trim3_q vddd 0 sg13g2_buf_1
 xtrim2 trim2 trim2_q vddd 0 sg13g2_buf_1
 xtrim1 trim1 trim1_q vddd 0 sg13g2_buf_1
 xtrim0 trim0 trim0_q vddd 0 sg13g2_buf_1
+xdone done done_q vddd 0 sg13g2_buf_1
 
 * The operating point of the whole circuit does not converge, so the run starts from uic
 * with ramped supplies.

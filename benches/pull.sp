@@ -9,7 +9,7 @@
 
 .param vdd=2.3 vddd=1.2 trim=128
 .param vhigh={0.999*vddd}
-.options method=trap reltol=1e-4
+.options method=gear reltol=1e-4
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
@@ -26,7 +26,7 @@ foreach supply 2.1 2.3 2.5
     reset
     set name = "pull_{$supply}_{$logic}.txt"
     echo case pull_{$supply}_{$logic}
-    tran 5n 30u uic
+    tran 5n 22u uic
     rusage time
     wrdata $name v(clkroot) v(x1.clk) v(vdd) v(vddd)
   end

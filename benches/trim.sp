@@ -9,7 +9,7 @@
 
 .param vdd=2.3 vddd=1.2 trim=0
 .param vhigh={0.999*vddd}
-.options method=trap reltol=1e-4
+.options method=gear reltol=1e-4
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
@@ -26,7 +26,7 @@ foreach celsius -40 27 105
     option temp=$celsius
     set name = "trim_{$code}_{$celsius}.txt"
     echo case trim_{$code}_{$celsius}
-    tran 5n 30u uic
+    tran 5n 22u uic
     rusage time
     wrdata $name v(clkroot) v(x1.clk) v(vdd) v(vddd)
   end

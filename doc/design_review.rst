@@ -190,7 +190,8 @@ finding is kept below with the run or test that covers it. Rows, benches and fig
      - blocks CI
      - The loop bench took about 1450 s at each corner and CI 24.7 minutes before extraction, the
        core configuration and the trim search.
-     - The loop deck lost the kit buffers of RSTN and DONE (they fed only the logic), its CAL gaps
-       went to 10 us, and its run ends 20 us after the last pulse. Both configurations run side
-       by side. The step limit stays at 5 ns.
+     - The loop deck's CAL gaps went to 10 us and its run ends 20 us after the last pulse. The
+       settled window of the other oscillator benches went from 18 to 30 us to 14 to 22 us
+       (within 0.05 % in 74 runs). Both configurations run side by side. The step limit stays at
+       5 ns. Dropping the RSTN and DONE buffers was tried and undone (doc/failures.rst).
      - CI wall time and the loop's analysis time in the README.

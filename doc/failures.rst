@@ -97,6 +97,48 @@ Layout
   VDD spine, so LVS found the well on a net of its own and DRC found two Via1 without Metal1 around
   them. The drawing depends on the last PMOS reaching past the spine, which it does at L = 5 um.
 
+Benches on the extracted core
+-----------------------------
+
+* **Time step too small at a 1 kohm input.** With the extracted core, the current bench at tt
+  stopped with ``Timestep too small ... trouble with node "enin"`` at 26 us, and again at 23.5 us
+  and 29.1 us after unrelated changes, while the same deck passed on other runs. The node is the
+  EN pin of the fixture, a kit buffer's input behind 1 kohm, whose input PMOS sits at exactly
+  V_GS = 0 when the bench drives VDDD. A pad capacitance of 100 fF, a 1 Tohm shunt on every node,
+  ``xmu=0.49``, ``itl4=100`` and ``gmin=1e-15`` all left a failure in place (scratch copies of the
+  failing deck). Driving the pin through 1 ohm, or with a high level of 0.999 VDDD, passed that
+  deck, and every bench drives a logic high of 0.999 VDDD (``vhigh``) since. The mismatch runs
+  then stopped twice in 20 (at ``enin`` and at the TRIM7 buffer output). Just before a stop, the
+  probed nodes swing from step to step (EN's buffer input by 0.14 uV, its output growing to
+  0.14 mV), which is trapezoidal ringing on a buffer that sits at its rail. ``xmu=0.45`` and
+  ``xmu=0.3`` passed and ``xmu=0.4`` failed. ``method=gear`` passed every deck that had failed,
+  so the short benches (trim, pull, drift, startup, current) use gear. At a 5 ns step gear reads
+  f 0.34 % lower than trapezoidal integration (drift bench at 27 C, tt) and takes about a third
+  more time. The 1 Tohm shunt stays in the options, since it moves f and the current by 0.02 %.
+* **Loop bench stops at tt (open).** The loop bench at tt stops with a time step too small and
+  no node named. Every attempt was a full run at tt (scratch copies of the deck):
+
+  - as first changed (no RSTN and DONE buffers): 288 us; with the logic high at 0.999 VDDD:
+    304 us
+  - the DONE buffer back: 97.6 us; both buffers back (the deck as it stands): 490.9 us, twice,
+    the second time with a d_cosim queue of 1024
+  - both buffers back without the 1 Tohm shunt: 96.6 us; 1 ns bridge delays: 348.7 us
+  - ``method=gear``: 9.7 us; logic input thresholds of 0.4 and 0.6 VDDD: the search miscounted
+    and cleared TRIM7
+  - the schematic core in place of the extracted one: 462.1 us
+
+  The same deck runs through at ss_cold (error 0.29 %, TRIM 164) and ff_hot (0.14 %, TRIM 119),
+  so both loop rows stand in ``signoff/pending``. The stop is deterministic for a given deck and
+  moves with any change of it. Its cause inside ngspice, the bridges and the Icarus shim was not
+  found.
+* **Benches slower on the extracted core.** The loop bench took 1625 s of analysis at ff_hot and
+  1771 s at ss_cold on the extracted core (eight runs side by side), against about 1400 s on the
+  schematic. Device evaluation is 76 % of the time (``rusage all`` of a 30 us oscillator run at
+  tt: 46245 iterations over 10886 time points, 16 % rejected). The settled window of the short
+  benches was cut from 18 to 30 us to 14 to 22 us: over 74 runs of the trim, pull, drift and
+  current benches (tt and the crossings), f over 14 to 22 us lies within 0.05 % of f over 18 to
+  30 us.
+
 Restorer
 --------
 

@@ -23,7 +23,7 @@ DRIFT_TEMPS = (-40, 0, 27, 65, 105)
 CURRENT_CODES = (120, 152)
 
 # Windows, in seconds from the start of each transient
-SETTLED = (18e-6, 30e-6)
+SETTLED = (14e-6, 22e-6)  # within 0.05 % of an 18 to 30 us window in 74 runs (doc/failures.rst)
 STARTUP_FROM = 40e-6
 STARTUP_CHECK = (80e-6, 90e-6)
 STARTUP_FINAL = (90e-6, 100e-6)

@@ -1,0 +1,150 @@
+Crossings and mismatch
+======================
+
+The locked corners pair slow MOS with cold, low supplies and wcs passives, and fast MOS with hot,
+high supplies and bcs passives. The specification's ranges also allow the pairings below, so
+each block's shortest bench was run once at each of them, outside CI, with ``make crossings``
+(``crossings/crossings.toml``, which takes the benches and cells of the sign-off configuration).
+Every figure here is from the extracted core with the rail and the restorer on their schematics,
+unless a row says schematic. The trim and drift benches sweep temperature themselves, so one
+corner covers -40, 27 and 105 C. No row failed at any crossing, so no block was mended and no
+crossing became a row of the sign-off configuration.
+
+Fast and hot at the low supplies
+--------------------------------
+
+Corner ``ff_bcs_hot_low``: ff MOS, bcs passives, 105 C, VDD 2.1 V, VDDD 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+   * - trim
+     - f(0) at most 1.350 MHz, f(255) at least 6.210 MHz
+     - 1.7 MHz max, 2.9 MHz min
+   * - drift
+     - 1.61 % (2.367 MHz at -40 C to 2.307 MHz at 105 C)
+     - 8 %
+   * - pull
+     - 0.26 %
+     - 3 %
+   * - startup
+     - 0.040 %
+     - 10 %
+
+Passives against transistors
+----------------------------
+
+``ff_wcs`` is ff MOS with wcs passives and ``ss_bcs`` ss MOS with bcs passives, both at VDD 2.3 V
+and VDDD 1.2 V. ``ff_wcs`` is also the crossing where the ring NMOS leakage is largest against
+the smallest IRING (``doc/temperature.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(0) max
+     - f(255) min
+     - Drift at TRIM 128
+   * - ff_wcs
+     - 0.979 MHz
+     - 4.263 MHz (at 105 C)
+     - 1.14 % (1.677 to 1.644 MHz)
+   * - ss_bcs
+     - 1.418 MHz
+     - 6.808 MHz (at 105 C)
+     - 0.61 % (2.422 to 2.442 MHz)
+
+Skewed MOS at the low logic supply
+----------------------------------
+
+``sf_low`` and ``fs_low`` run the trim bench at VDD 2.1 V and VDDD 1.08 V with typical passives,
+over -40, 27 and 105 C. The restorer's CLK levels and edges are the worst of the six cases. The
+ring's trip margin comes from ``scripts/char_ring.py --trip-only`` at each skewed corner and
+temperature (schematic ring and rail, ideal IRING and IRAIL of 0.5 uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(0) max
+     - f(255) min
+     - CLK low, high (of VDDD)
+     - CLK rise, fall (10 to 90 %)
+   * - sf_low
+     - 1.124 MHz
+     - 5.234 MHz
+     - 0.0 %, 100.1 %
+     - 1.40 ns, 1.21 ns
+   * - fs_low
+     - 1.214 MHz
+     - 5.369 MHz
+     - 0.0 %, 100.0 %
+     - 1.51 ns, 1.16 ns
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Rail
+     - Trip margin
+   * - sf, -40 C
+     - 0.934 V
+     - 0.208 V
+   * - sf, 105 C
+     - 0.872 V
+     - 0.366 V
+   * - fs, -40 C
+     - 0.883 V
+     - 0.160 V
+   * - fs, 105 C
+     - 0.820 V
+     - 0.315 V
+   * - ss_cold (locked corner)
+     - 0.961 V
+     - 0.140 V
+   * - tt (locked corner)
+     - 0.884 V
+     - 0.251 V
+   * - ff_hot (locked corner)
+     - 0.791 V
+     - 0.384 V
+
+The margin is short of the 0.2 V budget at ss_cold and at fs and -40 C (see ``signoff/pending``),
+and the trim bench still meets both trim rows at fs_low and at ss_cold.
+
+Slow and cold at the high raw supply
+------------------------------------
+
+Corner ``ss_cold_2v5``: the ss_cold corner with VDD raised to 2.5 V, where the reference's
+cascodes were expected to leave saturation above about TRIM 230. The trim bench gives f(0) at most
+1.015 MHz and f(255) at least 4.441 MHz (6.179 MHz at -40 C, 4.441 MHz at 105 C), well inside
+both trim rows. The VDD term at high codes belongs to the model's fit.
+
+Mismatch
+--------
+
+``make mismatch`` runs the drift and pull benches under ten fixed-seed mismatch samples at tt
+(``crossings/mismatch.toml``). These runs used trapezoidal integration, before the short benches
+moved to gear. Two of the twenty stopped with a time step too small (drift sample 5, pull sample
+7, see ``doc/failures.rst``) and were run again with gear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Nominal
+     - Worst sample
+     - Limit
+   * - drift at TRIM 128
+     - 0.37 %
+     - 1.51 % (sample 9)
+     - 8 %
+   * - supply pull at TRIM 128
+     - 0.31 %
+     - 0.33 % (sample 4)
+     - 3 %
+
+GEAR_RERUNS

@@ -25,25 +25,22 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
 
 ## Results
 
-Figures from `make test` on a clean clone (`signoff run`, schematic with estimated wire loads; no
-layout is drawn yet). It took 24 minutes on 8 cores, most of it the loop bench, which needs about
-1400 s of ngspice analysis at each corner.
+Figures from `bash .ci/run` on a clean clone (`signoff run` of both configurations). The core
+(ref, rstring and ring) is simulated from its extracted layout; the rail and the restorer are
+schematic with estimated wire loads. CI took CI_WALL on 8 cores. The loop bench, the longest run,
+needed LOOP_TIMES of ngspice analysis at tt, ss_cold and ff_hot.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_typical, function: error after calibration | 1.5 % | 0.20 % (TRIM 151) | 0.16 % (TRIM 169) | 0.34 % (TRIM 128) |
-| trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.118 MHz | 0.979 MHz | 1.288 MHz |
-| trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 5.032 MHz | 4.365 MHz | 5.975 MHz |
-| supply_pull at TRIM 128 | 3 % | 0.31 % | 0.42 % | 0.26 % |
-| drift at TRIM 128, -40 to 105 C | 8 % (4 % goal) | 0.32 % | 1.40 % | 1.64 % |
-| startup: error 30 us after a 10 us ramp | 10 % | 0.006 % | 0.012 % | 0.025 % |
-| reference_startup: worst settling | 20 us | 3.41 us | 3.58 us | 3.43 us |
-| supply_current at TRIM 128 | 6 uA (tt) | 3.40 uA | 2.61 uA | 4.91 uA |
-| f at TRIM 128 and 27 C, corner supplies (drift bench) | | 1.910 MHz | 1.636 MHz | 2.244 MHz |
+RESULTS_TABLE
 
-Under ten fixed-seed mismatch samples at tt, f(0) stays at or below 1.167 MHz and f(255) at or
-above 4.864 MHz. All figures are schematic. The trim search, its model rows and the mismatch rows of the calibrated
-error are not built yet (see `signoff/pending`).
+The drawn core is 204 x 84 um, `core.area_um2` = 17147 (0.017 mm2 against 0.025 mm2), with zero
+DRC errors and an LVS match in `signoff/core.toml`. `layout/core.py` draws it from one module a
+block (`layout/ref.py`, `layout/rstring.py`, `layout/ring.py`) with the kit's PCells, and `make
+layout` writes `build/gds/core.gds` and the reduced extracted netlist that the benches simulate.
+
+![core layout](doc/plots/core_layout.png)
+
+The crossing and mismatch runs outside CI are in `doc/crossings.rst`. What is not met or not built
+yet is listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -58,23 +55,32 @@ error are not built yet (see `signoff/pending`).
 | osc | `cells/osc.spice` | core, rail, restorer | VDD VDDD VSS EN TRIM7..TRIM0 CLK |
 | tagclock_cal | `rtl/tagclock_cal.sv` | sg13g2_stdcell | CLK RSTN EN CAL TRIM[7:0] DONE |
 
-Estimated wire loads are in `cells/wireloads.spice`. Devices are sized from the gm/ID tables and
+The core's layout is drawn by `layout/core.py` (`layout/ref.py`, `layout/rstring.py` and
+`layout/ring.py` hold one block each, `layout/kit.py` the kit's PCells and vias), and
+`siltagclock/reduce.py` turns Magic's netlist of it into the one that the benches simulate:
+parallel fingers merged, dummies dropped, every capacitor kept.
+
+Estimated wire loads of the rail and the restorer are in `cells/wireloads.spice`. Devices are sized from the gm/ID tables and
 the starved-inverter delay tables in `tables/`, which `make tables` rebuilds from ngspice sweeps.
 Design notes are in `doc/`: the temperature design (`doc/temperature.rst`), the review table
-(`doc/design_review.rst`) and the design failures (`doc/failures.rst`).
+(`doc/design_review.rst`), the design failures (`doc/failures.rst`) and the crossings
+(`doc/crossings.rst`).
 
 ## Set-up and use
 
-The machine needs ngspice 45, Icarus Verilog, Python 3 with pip, and `signoff`, the project's
-sign-off command. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failure is listed in `signoff/pending`, which also lists every part not built yet.
+The machine needs ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with pip (gdstk, klayout and pytest come from `requirements.txt`), and
+`signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which also lists
+every part not built yet.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
 make loop    # calibration loop at typical: CLK before and after calibration, final TRIM
-make test    # measurement tests, then signoff run on every configuration, then signoff/pending
+make test    # measurement tests, then signoff run on both configurations, then signoff/pending
 ```
 
 `bash .ci/run` installs what is missing and runs `make test`. `make characterise` runs the
-reference and ring characterisation at tt.
+reference and ring characterisation at tt, and `make crossings` and `make mismatch` run the
+corner crossings and the mismatch samples of `doc/crossings.rst`.
