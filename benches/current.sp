@@ -9,7 +9,7 @@
 
 .param vdd=2.3 vddd=1.2 trim=120
 .param vhigh={0.999*vddd}
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 * VDDO feeds the oscillator's VDDD pin alone, so its current is read apart from the drivers.
 vdd vdd 0 pwl(0 0 1u {vdd})

@@ -9,7 +9,7 @@
 
 .param vdd=2.3 vddd=1.2 trim=128
 .param vhigh={0.999*vddd}
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vddd vddd 0 {vddd}

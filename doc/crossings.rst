@@ -6,7 +6,10 @@ high supplies and bcs passives. The specification's ranges also allow the pairin
 each block's shortest bench was run once at each of them, outside CI, with ``make crossings``
 (``crossings/crossings.toml``, which takes the benches and cells of the sign-off configuration).
 Every figure here is from the extracted core with the rail and the restorer on their schematics,
-unless a row says schematic. The trim and drift benches sweep temperature themselves, so one
+unless a row says schematic. The crossing runs were made before the reduction of the extracted
+netlist grounded its coupling capacitors (``doc/failures.rst``), with trapezoidal integration on
+30 us runs, measured over 18 to 30 us for the first two groups below and over 14 to 22 us for the
+last two, and were not run again. The trim and drift benches sweep temperature themselves, so one
 corner covers -40, 27 and 105 C. No row failed at any crossing, so no block was mended and no
 crossing became a row of the sign-off configuration.
 

@@ -100,23 +100,23 @@ Layout
 Benches on the extracted core
 -----------------------------
 
-* **Time step too small at a 1 kohm input.** With the extracted core, the current bench at tt
-  stopped with ``Timestep too small ... trouble with node "enin"`` at 26 us, and again at 23.5 us
-  and 29.1 us after unrelated changes, while the same deck passed on other runs. The node is the
-  EN pin of the fixture, a kit buffer's input behind 1 kohm, whose input PMOS sits at exactly
-  V_GS = 0 when the bench drives VDDD. A pad capacitance of 100 fF, a 1 Tohm shunt on every node,
-  ``xmu=0.49``, ``itl4=100`` and ``gmin=1e-15`` all left a failure in place (scratch copies of the
-  failing deck). Driving the pin through 1 ohm, or with a high level of 0.999 VDDD, passed that
-  deck, and every bench drives a logic high of 0.999 VDDD (``vhigh``) since. The mismatch runs
-  then stopped twice in 20 (at ``enin`` and at the TRIM7 buffer output). Just before a stop, the
-  probed nodes swing from step to step (EN's buffer input by 0.14 uV, its output growing to
-  0.14 mV), which is trapezoidal ringing on a buffer that sits at its rail. ``xmu=0.45`` and
-  ``xmu=0.3`` passed and ``xmu=0.4`` failed. ``method=gear`` passed every deck that had failed,
-  so the short benches (trim, pull, drift, startup, current) use gear. At a 5 ns step gear reads
-  f 0.34 % lower than trapezoidal integration (drift bench at 27 C, tt) and takes about a third
-  more time. The 1 Tohm shunt stays in the options, since it moves f and the current by 0.02 %.
-* **Loop bench stops at tt (open).** The loop bench at tt stops with a time step too small and
-  no node named. Every attempt was a full run at tt (scratch copies of the deck):
+* **Time step too small at the core's drivers.** With the extracted core, short benches stopped at
+  random with ``Timestep too small`` at the EN pin of the fixture (``enin``, a kit buffer's input
+  behind 1 kohm) or at a TRIM buffer (``x1.trim7``, ``x1.xtrim7.net1``), about one case in 70,
+  and the same deck passed on other runs. Just before a stop the probed nodes swing from step
+  to step (EN's buffer input by 0.14 uV, its output growing to 0.14 mV), which is ringing of the
+  integration on a buffer that sits at its rail. A pad capacitance of 100 fF, a 1 Tohm shunt on
+  every node, ``xmu`` of 0.4 and 0.49, ``itl4=100``, ``gmin=1e-15``, 12 fF of route capacitance
+  on EN and TRIM, and ``method=gear`` all left a stop in place in at least one failing deck
+  (scratch copies). A logic high of 0.999 VDDD (``vhigh``) passed the first failing deck, and
+  the benches keep it, but the mismatch runs stopped twice in 20 after it. The estimated wire
+  loads of the first circuit had all been capacitors to ground, and that circuit never stopped.
+  Grounding every coupling capacitor of the extracted core (``siltagclock/reduce.py``) passed
+  both failing decks that were tried, and ran them in 31 s against 52 s. The sum of the core's
+  capacitance is kept, and the coupling between nets is taken as capacitance to ground.
+* **Loop bench stopped at tt.** Before the coupling capacitors of the extracted core were
+  grounded, the loop bench at tt stopped with a time step too small and no node named. Every
+  attempt was a full run at tt (scratch copies of the deck):
 
   - as first changed (no RSTN and DONE buffers): 288 us; with the logic high at 0.999 VDDD:
     304 us
@@ -125,12 +125,13 @@ Benches on the extracted core
   - both buffers back without the 1 Tohm shunt: 96.6 us; 1 ns bridge delays: 348.7 us
   - ``method=gear``: 9.7 us; logic input thresholds of 0.4 and 0.6 VDDD: the search miscounted
     and cleared TRIM7
-  - the schematic core in place of the extracted one: 462.1 us
+  - the schematic core with no wire loads in place of the extracted one: 462.1 us
 
-  The same deck runs through at ss_cold (error 0.29 %, TRIM 164) and ff_hot (0.14 %, TRIM 119),
-  so both loop rows stand in ``signoff/pending``. The stop is deterministic for a given deck and
-  moves with any change of it. Its cause inside ngspice, the bridges and the Icarus shim was not
-  found.
+  The same deck ran through at ss_cold (error 0.29 %, TRIM 164) and ff_hot (0.14 %, TRIM 119).
+  With the coupling capacitors grounded, the deck as it stands ran through at tt as well
+  (scratch run, see the README for the sign-off figures). The stop was deterministic for a given
+  deck and moved with any change of it, so a later change of the loop deck or of the core's
+  netlist can bring it back.
 * **Benches slower on the extracted core.** The loop bench took 1625 s of analysis at ff_hot and
   1771 s at ss_cold on the extracted core (eight runs side by side), against about 1400 s on the
   schematic. Device evaluation is 76 % of the time (``rusage all`` of a 30 us oscillator run at

@@ -43,6 +43,8 @@ REFSTART_BAND = 0.05
 # CASE CHECKS
 
 def window_values(data, name, window):
+    if data["time"][0] > window[0] or data["time"][-1] < window[1] * (1 - 1e-3):
+        raise measure.MeasureError(f"the run covers {data['time'][0]:g} to {data['time'][-1]:g} s, not the window {window[0]:g} to {window[1]:g} s")
     inside = [value for moment, value in zip(data["time"], data[name]) if window[0] <= moment <= window[1]]
     if not inside:
         raise measure.MeasureError(f"no samples of {name} between {window[0]:g} and {window[1]:g} s")

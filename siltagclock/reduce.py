@@ -1,11 +1,17 @@
-"""Reduce an extracted netlist for simulation: parallel MOS fingers merged, dummies dropped.
+"""Reduce an extracted netlist for simulation: parallel MOS fingers merged, dummies dropped,
+coupling capacitors grounded.
 
 Magic writes every finger of a multi-finger device as a device of its own, and every dummy unit
 too. The core then holds several times the devices of its schematic, and the transient benches,
 whose time is device evaluation, slow down by the same factor. Fingers that share all four nets,
 model and length are merged into one device of the summed width, with ng counting the fingers
 and the junction areas and perimeters summed on each net. Devices whose terminals all sit on one
-net carry no current and are dropped. Every capacitor and every other line is kept.
+net carry no current and are dropped.
+
+A capacitor between two nets other than ground becomes one of the same value from each net to
+ground. With the coupling capacitors in place, trapezoidal runs stopped at random with a time
+step too small, after the nodes of the kit buffers that drive the core rang from step to step.
+Every other line is kept.
 """
 
 import re
@@ -35,10 +41,25 @@ def parameters(text):
     return dict(pairs)
 
 
+GROUND = {"0", "vss", "gnd"}
+
+
+def grounded(line):
+    """A coupling capacitor as two capacitors to ground; any other line as it is."""
+    words = line.split()
+    if len(words) < 4 or not line[:1] in "Cc" or line[:1] == ".":
+        return [line]
+    name, first, second, value = words[:4]
+    if first.lower() in GROUND or second.lower() in GROUND or first == second:
+        return [line]
+    number(value)
+    return [f"{name}a {first} VSS {value}", f"{name}b {second} VSS {value}"]
+
+
 def reduce(lines):
     """The reduced lines, and a count of (merged fingers, dropped dummies)."""
     kept, merged, groups, dropped = [], 0, {}, 0
-    for line in lines:
+    for line in (part for whole in lines for part in grounded(whole)):
         if line.lstrip().startswith("+"):
             raise ReduceError("continuation lines are not read")
         mos = MOS.match(line)

@@ -82,6 +82,13 @@ def test_drift_without_log_fails(tmp_path):
         dict(post.drift(tmp_path, corner()))
 
 
+def test_run_that_stopped_early_fails(tmp_path):
+    drift_folder(tmp_path, (2.0e6,) * 5)
+    write_case(tmp_path / "drift_65.txt", 2.0e6, stop=19e-6)
+    with pytest.raises(measure.MeasureError, match="not the window"):
+        dict(post.drift(tmp_path, corner()))
+
+
 def test_missing_case_fails(tmp_path):
     drift_folder(tmp_path, (2.0e6,) * 5)
     (tmp_path / "drift_105.txt").unlink()

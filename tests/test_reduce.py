@@ -53,3 +53,15 @@ def test_garbled_parameters_fail():
 def test_continuation_lines_fail():
     with pytest.raises(reduce.ReduceError):
         reduced(["X0 A G B VSS sg13_lv_nmos w=1u", "+ l=0.13u"])
+
+
+def test_coupling_capacitors_are_grounded_on_both_sides():
+    _, _, lines = reduced(["Cw1 A B 3e-15", "Cw2 B VSS 1e-15"])
+    assert "Cw1a A VSS 3e-15" in lines and "Cw1b B VSS 3e-15" in lines
+    assert "Cw2 B VSS 1e-15" in lines
+    assert not any(line.startswith("Cw1 ") for line in lines)
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(reduce.ReduceError):
+        reduced(["Cw1 A B three"])
