@@ -114,9 +114,8 @@ Benches on the extracted core
   Grounding every coupling capacitor of the extracted core (``siltagclock/reduce.py``) passed
   both failing decks that were tried, and ran them in 31 s against 52 s. The sum of the core's
   capacitance is kept, and the coupling between nets is taken as capacitance to ground.
-* **Loop bench stopped at tt.** Before the coupling capacitors of the extracted core were
-  grounded, the loop bench at tt stopped with a time step too small and no node named. Every
-  attempt was a full run at tt (scratch copies of the deck):
+* **Loop bench stops at tt (open).** The loop bench at tt stops with a time step too small and
+  no node named. Every attempt was a full run at tt (scratch copies of the deck):
 
   - as first changed (no RSTN and DONE buffers): 288 us; with the logic high at 0.999 VDDD:
     304 us
@@ -127,11 +126,13 @@ Benches on the extracted core
     and cleared TRIM7
   - the schematic core with no wire loads in place of the extracted one: 462.1 us
 
-  The same deck ran through at ss_cold (error 0.29 %, TRIM 164) and ff_hot (0.14 %, TRIM 119).
-  With the coupling capacitors grounded, the deck as it stands ran through at tt as well
-  (scratch run, see the README for the sign-off figures). The stop was deterministic for a given
-  deck and moved with any change of it, so a later change of the loop deck or of the core's
-  netlist can bring it back.
+  - the coupling capacitors of the extracted core grounded (the deck and netlist as they
+    stand): 714.9 us
+
+  The same deck ran through at ss_cold (error 0.29 %, TRIM 164) and ff_hot (0.14 %, TRIM 119)
+  before the coupling capacitors were grounded, so both loop rows stand in ``signoff/pending``.
+  The stop is deterministic for a given deck and moves with any change of it. Its cause inside
+  ngspice, the bridges and the Icarus shim was not found.
 * **Benches slower on the extracted core.** The loop bench took 1625 s of analysis at ff_hot and
   1771 s at ss_cold on the extracted core (eight runs side by side), against about 1400 s on the
   schematic. Device evaluation is 76 % of the time (``rusage all`` of a 30 us oscillator run at
