@@ -27,7 +27,7 @@ $(BUILD)/cosim/loop.vvp: benches/loop_top.sv rtl/tagclock_cal.sv
 	iverilog -g2012 -o $@ $^
 
 # DRAWN CORE
-# Magic's netlist of the core is reduced (fingers merged, dummies dropped) before the benches use it.
+# Magic's netlist of the core is reduced (fingers merged, dummies dropped, coupling grounded) for the benches.
 layout: $(BUILD)/extracted/core_reduced.spice
 
 $(BUILD)/gds/core.gds: layout/*.py

@@ -130,9 +130,13 @@ Mismatch
 --------
 
 ``make mismatch`` runs the drift and pull benches under ten fixed-seed mismatch samples at tt
-(``crossings/mismatch.toml``). These runs used trapezoidal integration, before the short benches
-moved to gear. Two of the twenty stopped with a time step too small (drift sample 5, pull sample
-7, see ``doc/failures.rst``) and were run again with gear.
+(``crossings/mismatch.toml``). The figures below come from the run made before the coupling
+capacitors were grounded, with 22 us runs measured over 14 to 22 us. Two of the twenty stopped
+with a time step too small (drift sample 5, pull sample 7, see ``doc/failures.rst``) and were
+run again alone with gear integration. Drift sample 5 then gave 2.18 %. The rerun of pull sample
+7 stopped in its last supply case at 19.4 us, so that sample has no figure. The worst figures
+below are over the nine samples of each bench that ran through with trapezoidal integration. A
+second run on the grounded netlist was stopped unfinished to leave the cores to CI.
 
 .. list-table::
    :header-rows: 1
@@ -150,4 +154,3 @@ moved to gear. Two of the twenty stopped with a time step too small (drift sampl
      - 0.33 % (sample 4)
      - 3 %
 
-GEAR_RERUNS

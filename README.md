@@ -30,7 +30,24 @@ Figures from `bash .ci/run` on a clean clone (`signoff run` of both configuratio
 schematic with estimated wire loads. CI took CI_WALL on 8 cores. The loop bench, the longest run,
 needed LOOP_TIMES of ngspice analysis at tt, ss_cold and ff_hot.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_typical, function: error after calibration | 1.5 % | stops at 714.9 us (pending) | 0.02 % (TRIM 163) | 0.41 % (TRIM 118) |
+| first trim step settling to 0.1 % (loop bench, budget 5 us) | | | 6.14 us | 8.84 us |
+| trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.175 MHz | 1.027 MHz | 1.358 MHz |
+| trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 5.300 MHz | 4.586 MHz | 6.311 MHz |
+| supply_pull at TRIM 128 | 3 % | 0.32 % | stops at 6.1 us (pending) | 0.26 % |
+| drift at TRIM 128, -40 to 105 C | 8 % (4 % goal) | 0.44 % | 1.29 % | 1.70 % |
+| startup: worst error from 40 us on, after a 10 us ramp | 10 % | 0.029 % | 0.033 % | 0.047 % |
+| reference_startup: worst settling (drawn core) | 20 us | 3.98 us | 4.01 us | 4.02 us |
+| supply_current at 2.2 MHz (TRIM 120 and 152) | 6 uA (tt) | 3.80 uA | | |
+| f at TRIM 128 and 27 C, corner supplies (drift bench) | | 2.010 MHz | 1.719 MHz | 2.368 MHz |
+
+Under ten fixed-seed mismatch samples at tt, f(0) stays at or below 1.296 MHz and f(255) at or
+above 5.117 MHz. The restorer's CLK swings below 10 % and above 90 % of VDDD in every bench
+(R7). The reference start-up figure is the worst of a 10 us and a 1 ms VDD ramp, EN rising, and
+brown-outs to 0.6 V and 1.2 V followed by an EN cycle. The trim search, the model, the logic
+benches and the flow are not built yet.
 
 The drawn core is 204 x 84 um, `core.area_um2` = 17147 (0.017 mm2 against 0.025 mm2), with zero
 DRC errors and an LVS match in `signoff/core.toml`. `layout/core.py` draws it from one module a
