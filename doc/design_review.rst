@@ -194,4 +194,6 @@ finding is kept below with the run or test that covers it. Rows, benches and fig
        settled window of the other oscillator benches went from 18 to 30 us to 14 to 22 us
        (within 0.05 % in 74 runs). Both configurations run side by side. The step limit stays at
        5 ns. Dropping the RSTN and DONE buffers was tried and undone (doc/failures.rst).
-     - CI wall time and the loop's analysis time in the README.
+     - CI wall time and the loop's analysis time in the README. The clean-clone run took 35
+       minutes, over the 30-minute budget: the extracted core made the loop bench slower
+       (1708 to 1889 s of analysis, doc/failures.rst).

@@ -27,8 +27,9 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
 
 Figures from `bash .ci/run` on a clean clone (`signoff run` of both configurations). The core
 (ref, rstring and ring) is simulated from its extracted layout; the rail and the restorer are
-schematic with estimated wire loads. CI took CI_WALL on 8 cores. The loop bench, the longest run,
-needed LOOP_TIMES of ngspice analysis at tt, ss_cold and ff_hot.
+schematic with estimated wire loads. CI took 35 minutes on 8 cores, over the 30 minutes budgeted. The loop bench, the longest
+run, needed 1889 s and 1708 s of ngspice analysis at ss_cold and ff_hot, and stopped at tt
+after 1333 s.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
