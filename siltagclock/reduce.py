@@ -11,7 +11,8 @@ net carry no current and are dropped.
 A capacitor between two nets other than ground becomes one of the same value from each net to
 ground. With the coupling capacitors in place, trapezoidal runs stopped at random with a time
 step too small, after the nodes of the kit buffers that drive the core rang from step to step.
-Every other line is kept.
+Grounding them passed the failing decks that were tried, though not every later run. Every
+other line is kept.
 """
 
 import re
