@@ -89,7 +89,8 @@ def check_temperatures(folder, wanted):
 
 def clk_levels(data, window, case):
     """Low and high level of the restorer's CLK as shares of VDDD, and its slowest 10 to 90 % edges."""
-    vddd = sum(window_values(data, "vddd", window)) / len(window_values(data, "vddd", window))
+    supply = window_values(data, "vddd", window)
+    vddd = sum(supply) / len(supply)
     seen = window_values(data, "clk", window)
     low, high = min(seen) / vddd, max(seen) / vddd
     if low > LEVEL_LOW or high < LEVEL_HIGH:
