@@ -27,7 +27,8 @@ $(BUILD)/cosim/loop.vvp: benches/loop_top.sv rtl/tagclock_cal.sv
 	iverilog -g2012 -o $@ $^
 
 # DRAWN CORE
-# Magic's netlist of the core is reduced (fingers merged, dummies dropped, coupling grounded) for the benches.
+# Magic's netlist of the core is reduced (fingers merged, dummies dropped, coupling grounded, capacitors
+# summed per net, floating metal dropped) for the benches.
 layout: $(BUILD)/extracted/core_reduced.spice
 
 $(BUILD)/gds/core.gds: layout/*.py
@@ -42,11 +43,12 @@ loop: setup cosim layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # TESTS AND SIGN-OFF
-# The drawn core's configuration runs beside the long one, on three of the cores.
+# The drawn core's configuration runs beside the long one on two of the eight cores, so that no
+# ngspice run waits for a core: the three loop runs, listed first, hold three of the other six.
 test: setup cosim layout
 	$(PYTHON) -m pytest -q tests
-	signoff run -j 3 $(CORE) > $(BUILD)/core.signoff.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG); status=$$?; \
+	signoff run -j 2 $(CORE) > $(BUILD)/core.signoff.log 2>&1 & core=$$!; \
+	signoff run -j 6 $(CONFIG); status=$$?; \
 	wait $$core; core_status=$$?; cat $(BUILD)/core.signoff.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	[ $$status -eq 0 ] && [ $$core_status -eq 0 ]

@@ -31,12 +31,12 @@ vcal cal_src 0 pwl(0 0
 + 672u 0 672.005u {vhigh} 788u {vhigh} 788.005u 0
 + 798u 0 798.005u {vhigh} 914u {vhigh} 914.005u 0
 + 924u 0 924.005u {vhigh} 1040u {vhigh} 1040.005u 0)
+* RSTN meets only the logic, so it reaches the bridge through its 1 kohm alone.
 ren en_src en_pad 1k
-rrstn rstn_src rstn_pad 1k
+rrstn rstn_src rstn 1k
 rcal cal_src cal_pad 1k
 xen en en_pad vddd 0 sg13g2_buf_1
 xcal cal cal_pad vddd 0 sg13g2_buf_1
-xrstn rstn rstn_pad vddd 0 sg13g2_buf_1
 
 * OSCILLATOR
 xosc vdd vddd 0 en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk osc
@@ -49,24 +49,26 @@ xpins clk_root 0 cap_cmim w=7.15u l=7.15u
 * LOGIC
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vhigh} t_rise=150p t_fall=150p
+* TRIM leaves the bridge as its complement, for the kit inverters that drive the core
+.model to_inverters dac_bridge out_low={vhigh} out_high=0 t_rise=150p t_fall=150p
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/loop.vvp"]
 ainputs [clk_root rstn en cal] [clk_d rstn_d en_d cal_d] to_logic
 asearch [clk_d rstn_d en_d cal_d] [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d] search
-aoutputs [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d]
-+ [trim7_q trim6_q trim5_q trim4_q trim3_q trim2_q trim1_q trim0_q done_q] to_analog
+aoutputs [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [trim7_q trim6_q trim5_q trim4_q trim3_q trim2_q trim1_q trim0_q] to_inverters
+adone [done_d] [done_q] to_analog
 
-* TRIM AND DONE DRIVERS
-* RSTN and DONE only meet the logic, but runs at tt without their kit buffers stopped with a time
-* step too small, so both stay.
-xtrim7 trim7 trim7_q vddd 0 sg13g2_buf_1
-xtrim6 trim6 trim6_q vddd 0 sg13g2_buf_1
-xtrim5 trim5 trim5_q vddd 0 sg13g2_buf_1
-xtrim4 trim4 trim4_q vddd 0 sg13g2_buf_1
-xtrim3 trim3 trim3_q vddd 0 sg13g2_buf_1
-xtrim2 trim2 trim2_q vddd 0 sg13g2_buf_1
-xtrim1 trim1 trim1_q vddd 0 sg13g2_buf_1
-xtrim0 trim0 trim0_q vddd 0 sg13g2_buf_1
-xdone done done_q vddd 0 sg13g2_buf_1
+* TRIM DRIVERS
+* The output stage of the logic's flops: sg13g2_inv_1 is that of sg13g2_buf_1. DONE meets nothing
+* but the saved waveform, so it has no driver.
+xtrim7 trim7 trim7_q vddd 0 sg13g2_inv_1
+xtrim6 trim6 trim6_q vddd 0 sg13g2_inv_1
+xtrim5 trim5 trim5_q vddd 0 sg13g2_inv_1
+xtrim4 trim4 trim4_q vddd 0 sg13g2_inv_1
+xtrim3 trim3 trim3_q vddd 0 sg13g2_inv_1
+xtrim2 trim2 trim2_q vddd 0 sg13g2_inv_1
+xtrim1 trim1 trim1_q vddd 0 sg13g2_inv_1
+xtrim0 trim0 trim0_q vddd 0 sg13g2_inv_1
 
 * The operating point of the whole circuit does not converge, so the run starts from uic
 * with ramped supplies.

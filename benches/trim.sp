@@ -26,7 +26,12 @@ foreach celsius -40 27 105
     option temp=$celsius
     set name = "trim_{$code}_{$celsius}.txt"
     echo case trim_{$code}_{$celsius}
-    tran 5n 22u uic
+    * TRIM 255 settles within 14 us (post.FAST_SETTLED), TRIM 0 needs 22 us (post.SETTLED)
+    if $code = 255
+      tran 5n 14u uic
+    else
+      tran 5n 22u uic
+    end
     rusage time
     wrdata $name v(clkroot) v(x1.clk) v(vdd) v(vddd)
   end

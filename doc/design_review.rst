@@ -192,8 +192,10 @@ finding is kept below with the run or test that covers it. Rows, benches and fig
        core configuration and the trim search.
      - The loop deck's CAL gaps went to 10 us and its run ends 20 us after the last pulse. The
        settled window of the other oscillator benches went from 18 to 30 us to 14 to 22 us
-       (within 0.05 % in 74 runs). Both configurations run side by side. The step limit stays at
-       5 ns. Dropping the RSTN and DONE buffers was tried and undone (doc/failures.rst).
-     - CI wall time and the loop's analysis time in the README. The clean-clone run took 35
-       minutes, over the 30-minute budget: the extracted core made the loop bench slower
-       (1708 to 1889 s of analysis, doc/failures.rst).
+       (within 0.05 % in 74 runs), and the trim bench's TRIM 255 cases end at 14 us (8 to 14 us
+       within 0.015 % of 14 to 22 us in 144 runs). A third of the time went to the 100 kit
+       resistors and a fifth to the drivers, so the extracted core's capacitors are summed per
+       net, KLU replaces Sparse 1.3, TRIM is driven by kit inverters, and the loop's DONE and
+       RSTN drivers are gone. Both configurations run side by side on six and two cores. The step
+       limit stays at 5 ns (doc/failures.rst, "Sign-off over 30 minutes").
+     - CI wall time and the loop's analysis time in the README.

@@ -115,9 +115,9 @@ Benches on the extracted core
   both failing decks that were tried, and ran them in 31 s against 52 s. The sum of the core's
   capacitance is kept, and the coupling between nets is taken as capacitance to ground. It did
   not cure every stop: the clean-clone sign-off run stopped once more in the short benches, in
-  the first case of the pull bench at ss_cold (6.1 us, ``enin``), which stands in
-  ``signoff/pending``. The stop is deterministic for a given deck and netlist, so it repeats
-  until one of them changes.
+  the pull bench at ss_cold (6.1 us, ``enin``). The stop is deterministic for a given deck and
+  netlist, so it repeats until one of them changes. Under KLU that bench runs through (see
+  "Sign-off over 30 minutes").
 * **Loop bench stops at tt (open).** The loop bench at tt stops with a time step too small and
   no node named. Every attempt was a full run at tt (scratch copies of the deck):
 
@@ -130,11 +130,17 @@ Benches on the extracted core
     and cleared TRIM7
   - the schematic core with no wire loads in place of the extracted one: 462.1 us
 
-  - the coupling capacitors of the extracted core grounded (the deck and netlist as they
-    stand): 714.9 us
+  - the coupling capacitors of the extracted core grounded: 714.9 us
+  - the capacitors summed per net, the floating metal dropped and KLU in place of Sparse 1.3
+    (below), with the deck as before: 750.0 us
+  - TRIM through kit inverters and no DONE and RSTN drivers (the deck and netlist as they
+    stand): 700.1 us, this time at a named node, ``en``, the output of the EN buffer, which sits
+    at VDDD
 
-  The same deck ran through at ss_cold (error 0.29 %, TRIM 164) and ff_hot (0.14 %, TRIM 119)
-  before the coupling capacitors were grounded, so both loop rows stand in ``signoff/pending``.
+
+  The deck ran through at ss_cold (error 0.29 %, TRIM 164) and ff_hot (0.14 %, TRIM 119)
+  before the coupling capacitors were grounded, and as it stands at ss_cold (0.018 %, TRIM 163)
+  and ff_hot (0.41 %, TRIM 118), so both loop rows stand in ``signoff/pending``.
   The stop is deterministic for a given deck and moves with any change of it. Its cause inside
   ngspice, the bridges and the Icarus shim was not found.
 * **Benches slower on the extracted core.** The loop bench took 1625 s of analysis at ff_hot and
@@ -148,8 +154,42 @@ Benches on the extracted core
 * **Planted rail fault not counted.** The first planted schematic fault joined the rail
   follower's gate to MID. It stops the clock, so the start-up bench's post script reports an error
   (no CLK swing) rather than a figure over the limit, and signoff counts an error as no catch
-  (clean-clone run). The entry was taken out and stands in ``signoff/pending`` until a slip that
-  moves a figure of a short bench is found.
+  (clean-clone run). A second slip, the ring's supply pin of the core joined to VDD in place of
+  RAIL, slowed the ring so far at ss_cold that the trim bench's window held one period, and its
+  post script failed too (``signoff sim`` of the trim bench at ss_cold, scratch copy). The entry
+  ``fault_circuit`` now joins that pin to VDDD, where the ring runs like a plain ring on the logic
+  rail: the pull bench at ss_cold reads 15.69 % against the 3 % limit (scratch copy, extracted
+  core), and the clock keeps running.
+* **Sign-off over 30 minutes.** In the clean-clone run the specification check took 2075 s, set
+  by the loop bench at ss_cold (2068 s of analysis, 1904 s at ff_hot), with eleven ngspice runs
+  on eight cores. ``rusage all`` of one trim case (TRIM 0, 27 C, 22 us, tt, scratch copies of the
+  generated deck) gave 19.2 s with 1323 circuit equations. With every rppd and rsil unit
+  replaced by a plain resistor (a profiling copy only) it took 12.6 s with 823 equations, so the
+  100 r3_cmc resistors, each with its own internal and thermal nodes, take a third of the time;
+  without the nine kit buffers of TRIM and EN (profiling copy) it took 15.7 s. Runs side by side
+  vary by up to 1.6 times with the load of the machine, so only runs started together are
+  compared. Four changes, none of which touches a step or a tolerance:
+
+  - Magic writes 2404 capacitors and 158 nets of floating metal (heads of the dropped dummies,
+    each held by a 1e15 ohm resistor). ``siltagclock/reduce.py`` now sums the capacitors of each
+    net into one and drops the floating nets: 147 capacitors and 1165 equations, with the
+    capacitance of every other net unchanged to 4 ppm (tests/test_reduce.py).
+  - KLU in place of Sparse 1.3. The trim bench at tt gave the same f0 and f255 to 0.01 %
+    (1.17481 and 5.29996 MHz under Sparse, 1.17491 and 5.29986 MHz under KLU with the summed
+    capacitors), and the pull bench at ss_cold, which had stopped at 6.1 us under Sparse, ran
+    through at 0.42 %.
+  - TRIM reaches the core through kit inverters (sg13g2_inv_1, which is the output stage of
+    sg13g2_buf_1) in place of kit buffers, and in the loop bench the DONE and RSTN drivers, which
+    met only the logic, are gone.
+  - The trim bench ends its TRIM 255 cases at 14 us and measures them over 8 to 14 us: over 144
+    stored trim runs at TRIM 255 (three corners, the crossings and the mismatch samples), f over
+    8 to 14 us lies within 0.015 % of f over 14 to 22 us. TRIM 0 settles more slowly (0.2 to
+    0.5 % off over 10 to 16 us) and keeps 14 to 22 us. The trim bench at tt then took 170 s of
+    analysis against 374 s beside it before.
+
+  With all four, the loop bench took 1051 s of analysis at ss_cold and 930 s at ff_hot (the three
+  corners and a pull run side by side, ``signoff sim`` in scratch folders), with the same final
+  codes and errors as before.
 
 Restorer
 --------

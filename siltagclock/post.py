@@ -24,6 +24,9 @@ CURRENT_CODES = (120, 152)
 
 # Windows, in seconds from the start of each transient
 SETTLED = (14e-6, 22e-6)  # within 0.05 % of an 18 to 30 us window in 74 runs (doc/failures.rst)
+# At TRIM 255 the reference runs at four times the current of TRIM 0 and settles sooner: within
+# 0.015 % of the 14 to 22 us window in 144 trim runs (doc/failures.rst)
+FAST_SETTLED = (8e-6, 14e-6)
 STARTUP_FROM = 40e-6
 STARTUP_CHECK = (80e-6, 90e-6)
 STARTUP_FINAL = (90e-6, 100e-6)
@@ -126,12 +129,12 @@ def case_name(*parts):
     return "_".join(f"{part:g}".replace("-", "m").replace(".", "p") for part in parts)
 
 
-def settled_case(folder, case, vdd, vddd, edges):
+def settled_case(folder, case, vdd, vddd, edges, window=SETTLED):
     """Frequency of one case over its settled window, after its supplies and CLK levels are checked."""
     data = measure.read_wrdata(folder / f"{case}.txt", COLUMNS)
-    check_supplies(data, SETTLED, vdd, vddd, case)
-    edges.append(clk_levels(data, SETTLED, case))
-    return clock_frequency(data, SETTLED)
+    check_supplies(data, window, vdd, vddd, case)
+    edges.append(clk_levels(data, window, case))
+    return clock_frequency(data, window)
 
 
 def edge_figures(edges):
@@ -148,7 +151,8 @@ def trim(folder, corner):
     check_temperatures(folder, {f"trim_{code}_{temp}": temp for code in TRIM_CODES for temp in TRIM_TEMPS})
     for code in TRIM_CODES:
         for temp in TRIM_TEMPS:
-            found[code, temp] = settled_case(folder, f"trim_{code}_{temp}", corner.vdd, corner.vddd, edges)
+            window = FAST_SETTLED if code == 255 else SETTLED
+            found[code, temp] = settled_case(folder, f"trim_{code}_{temp}", corner.vdd, corner.vddd, edges, window)
             yield f"f{code}_t{case_name(temp)}_mhz", found[code, temp] / 1e6
     yield "f0_mhz", max(found[0, temp] for temp in TRIM_TEMPS) / 1e6
     yield "f255_mhz", min(found[255, temp] for temp in TRIM_TEMPS) / 1e6

@@ -11,8 +11,13 @@ net carry no current and are dropped.
 A capacitor between two nets other than ground becomes one of the same value from each net to
 ground. With the coupling capacitors in place, trapezoidal runs stopped at random with a time
 step too small, after the nodes of the kit buffers that drive the core rang from step to step.
-Grounding them passed the failing decks that were tried, though not every later run. Every
-other line is kept.
+Grounding them passed the failing decks that were tried, though not every later run.
+
+The capacitors to ground of each net are then summed into one, since ngspice loads each
+capacitor at every iteration and Magic writes several thousand. Nets that no device, port or
+resistor between signal nets touches (metal left apart, such as the heads of dropped dummies,
+held by Magic's 1e15 ohm resistor to ground) are dropped with their capacitors and resistors,
+because nothing else can see their charge. Every other line is kept.
 """
 
 import re
@@ -90,7 +95,61 @@ def reduce(lines):
             group["area"][net] = group["area"].get(net, 0.0) + number(values.get(area, "0"))
             group["perimeter"][net] = group["perimeter"].get(net, 0.0) + number(values.get(perimeter, "0"))
     text = [item if isinstance(item, str) else device_line(item) for item in kept]
-    return text, (merged, dropped)
+    return lumped(text), (merged, dropped)
+
+
+def is_ground(net):
+    return net.lower() in GROUND
+
+
+def terminals(words):
+    """The nets of an element line: two for R, C, V and I, those before the model for X."""
+    if words[0][:1] in "RrCcVvIi":
+        return words[1:3]
+    if words[0][:1] in "Xx":
+        nets = [word for word in words[1:] if "=" not in word]
+        return nets[:-1]
+    raise ReduceError(f"element not read: {words[0]}")
+
+
+def lumped(lines):
+    """Capacitors to ground summed per net; nets that nothing but such capacitors and resistors
+    to ground touches dropped with them."""
+    touched = set()
+    elements = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][:1] in "*.":
+            if words and words[0].lower() == ".subckt":
+                touched.update(words[2:])
+            elements.append((line, None))
+            continue
+        nets = terminals(words)
+        elements.append((line, (words, nets)))
+        if words[0][:1] in "Cc" or (words[0][:1] in "Rr" and any(is_ground(net) for net in nets)):
+            continue
+        touched.update(nets)
+    kept, sums, order = [], {}, []
+    for line, parsed in elements:
+        if parsed is None:
+            if line.split()[:1] and line.split()[0].lower() == ".ends":
+                kept.extend(f"Cg{index} {net} {ground} {sums[(net, ground)]:.6g}"
+                            for index, (net, ground) in enumerate(order))
+            kept.append(line)
+            continue
+        words, nets = parsed
+        passive = words[0][:1] in "CcRr"
+        if passive and all(is_ground(net) or net not in touched for net in nets):
+            continue
+        if words[0][:1] in "Cc" and any(is_ground(net) for net in nets) and len(words) == 4:
+            net, ground = (nets[1], nets[0]) if is_ground(nets[0]) else (nets[0], nets[1])
+            if (net, ground) not in sums:
+                sums[(net, ground)] = 0.0
+                order.append((net, ground))
+            sums[(net, ground)] += number(words[3])
+            continue
+        kept.append(line)
+    return kept
 
 
 def device_line(group):

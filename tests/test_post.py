@@ -30,9 +30,9 @@ def write_log(folder, temps, extra=""):
 
 # TRIM AND DRIFT
 
-def trim_folder(folder, values, temps=None):
+def trim_folder(folder, values, temps=None, stops=None):
     for (code, temp), frequency in values.items():
-        write_case(folder / f"trim_{code}_{temp}.txt", frequency)
+        write_case(folder / f"trim_{code}_{temp}.txt", frequency, stop=(stops or {}).get(code, 32e-6))
     write_log(folder, {f"trim_{code}_{temp}": temp if temps is None else temps for code, temp in values})
 
 
@@ -50,6 +50,20 @@ def test_trim_worst_in_the_other_order(tmp_path):
     found = dict(post.trim(tmp_path, corner()))
     assert found["f0_mhz"] == pytest.approx(1.65, rel=2e-3)
     assert found["f255_mhz"] == pytest.approx(2.95, rel=2e-3)
+
+
+def test_trim_255_runs_end_at_14_us(tmp_path):
+    trim_folder(tmp_path, {(0, -40): 1.50e6, (0, 27): 1.60e6, (0, 105): 1.65e6,
+                           (255, -40): 3.10e6, (255, 27): 3.00e6, (255, 105): 2.95e6}, stops={0: 22e-6, 255: 14e-6})
+    found = dict(post.trim(tmp_path, corner()))
+    assert found["f255_mhz"] == pytest.approx(2.95, rel=2e-3)
+    assert found["f0_mhz"] == pytest.approx(1.65, rel=2e-3)
+
+
+def test_trim_0_run_that_ends_at_14_us_fails(tmp_path):
+    trim_folder(tmp_path, {(code, temp): 2e6 for code in (0, 255) for temp in (-40, 27, 105)}, stops={0: 14e-6})
+    with pytest.raises(measure.MeasureError, match="not the window"):
+        dict(post.trim(tmp_path, corner()))
 
 
 def test_trim_at_one_temperature_fails(tmp_path):

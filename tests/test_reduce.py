@@ -42,7 +42,7 @@ def test_dummies_are_dropped_and_capacitors_kept():
         "X2 A B VSS rppd l=8.1u w=1u b=0",
     ])
     assert dropped == 2 and found == ["X2 A B VSS rppd l=8.1u w=1u b=0"]
-    assert "Cw0 A VSS 2e-15" in lines
+    assert "Cg0 A VSS 2e-15" in lines
 
 
 def test_garbled_parameters_fail():
@@ -55,11 +55,47 @@ def test_continuation_lines_fail():
         reduced(["X0 A G B VSS sg13_lv_nmos w=1u", "+ l=0.13u"])
 
 
+def ground_caps(lines):
+    """Capacitance to ground of each net, from the lumped lines."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0][:1] == "C":
+            assert words[2] in ("VSS", "0"), line
+            assert words[1] not in found, f"two capacitors on {words[1]}"
+            found[words[1]] = reduce.number(words[3])
+    return found
+
+
 def test_coupling_capacitors_are_grounded_on_both_sides():
-    _, _, lines = reduced(["Cw1 A B 3e-15", "Cw2 B VSS 1e-15"])
-    assert "Cw1a A VSS 3e-15" in lines and "Cw1b B VSS 3e-15" in lines
-    assert "Cw2 B VSS 1e-15" in lines
-    assert not any(line.startswith("Cw1 ") for line in lines)
+    _, _, lines = reduced(["Cw1 A B 3e-15", "Cw2 B VSS 1e-15", "X0 A G B VSS sg13_lv_nmos w=1u l=0.13u"])
+    caps = ground_caps(lines)
+    assert caps["A"] == pytest.approx(5e-15)  # 2 fF of the header and 3 fF of the coupling
+    assert caps["B"] == pytest.approx(4e-15)
+    assert not any(line.startswith("Cw") for line in lines)
+
+
+def test_capacitors_of_a_net_are_summed_whichever_side_is_ground():
+    _, _, lines = reduced(["Cw1 VSS G 1e-15", "Cw2 G VSS 0.5f", "Cw3 B 0 7e-15", "Cw4 B VSS 1e-15",
+                           "X0 A G B VSS sg13_lv_nmos w=1u l=0.13u"])
+    assert ground_caps(line for line in lines if " 0 " not in line) == pytest.approx(
+        {"A": 2e-15, "G": 1.5e-15, "B": 1e-15})
+    assert [line for line in lines if line.startswith("Cg") and " 0 " in line] == ["Cg2 B 0 7e-15"]
+    assert lines[-1] == ".ends cell"
+
+
+def test_floating_metal_is_dropped_and_its_coupling_kept_on_the_other_net():
+    _, _, lines = reduced(["Cw1 FLOAT A 3e-15", "Cw2 VSS FLOAT 1e-15", "Rfloat0 FLOAT 0 1e15",
+                           "Cw3 B VSS 1e-15", "X0 A B VSS rppd l=8.1u w=1u b=0"])
+    assert not any("FLOAT" in line for line in lines)
+    caps = ground_caps(lines)
+    assert caps == pytest.approx({"A": 5e-15, "B": 1e-15})
+
+
+def test_a_net_joined_by_a_resistor_between_signals_stays():
+    _, _, lines = reduced(["R1 A N 1k", "Cw1 N VSS 1e-15"])
+    assert ground_caps(lines)["N"] == pytest.approx(1e-15)
+    assert "R1 A N 1k" in lines
 
 
 def test_garbled_capacitor_fails():

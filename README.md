@@ -76,7 +76,8 @@ yet is listed in `signoff/pending`, which CI prints.
 The core's layout is drawn by `layout/core.py` (`layout/ref.py`, `layout/rstring.py` and
 `layout/ring.py` hold one block each, `layout/kit.py` the kit's PCells and vias), and
 `siltagclock/reduce.py` turns Magic's netlist of it into the one that the benches simulate:
-parallel fingers merged, dummies dropped, every capacitor kept.
+parallel fingers merged, dummies dropped, coupling capacitors grounded, the capacitance of each
+net summed into one capacitor, and floating metal dropped.
 
 Estimated wire loads of the rail and the restorer are in `cells/wireloads.spice`. Devices are sized from the gm/ID tables and
 the starved-inverter delay tables in `tables/`, which `make tables` rebuilds from ngspice sweeps.
