@@ -198,4 +198,5 @@ finding is kept below with the run or test that covers it. Rows, benches and fig
        net, KLU replaces Sparse 1.3, TRIM is driven by kit inverters, and the loop's DONE and
        RSTN drivers are gone. Both configurations run side by side on six and two cores. The step
        limit stays at 5 ns (doc/failures.rst, "Sign-off over 30 minutes").
-     - CI wall time and the loop's analysis time in the README.
+     - CI wall time and the loop's analysis time in the README: the clean-clone run took 20
+       minutes on 8 cores, with 1042 s of loop analysis at ss_cold.

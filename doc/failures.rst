@@ -189,7 +189,8 @@ Benches on the extracted core
 
   With all four, the loop bench took 1051 s of analysis at ss_cold and 930 s at ff_hot (the three
   corners and a pull run side by side, ``signoff sim`` in scratch folders), with the same final
-  codes and errors as before.
+  codes and errors as before. The clean-clone run then took 20 minutes, with 1048 s for the
+  specification check and 140 s for the planted fault.
 
 Restorer
 --------

@@ -25,30 +25,32 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone (`signoff run` of both configurations). The core
-(ref, rstring and ring) is simulated from its extracted layout; the rail and the restorer are
-schematic with estimated wire loads. CI took 35 minutes on 8 cores, over the 30 minutes budgeted. The loop bench, the longest
-run, needed 1889 s and 1708 s of ngspice analysis at ss_cold and ff_hot, and stopped at tt
-after 1333 s.
+Figures from `bash .ci/run` on a clean clone (`signoff run` of both configurations, commit
+44b2d38). The core (ref, rstring and ring) is simulated from its extracted layout; the rail and
+the restorer are schematic with estimated wire loads. CI took 20 minutes on 8 cores. The loop
+bench, the longest run, needed 1042 s and 941 s of ngspice analysis at ss_cold and ff_hot, and
+stopped at tt after 704 s.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, function: error after calibration | 1.5 % | stops at 714.9 us (pending) | 0.02 % (TRIM 163) | 0.41 % (TRIM 118) |
+| function_typical, function: error after calibration | 1.5 % | stops at 700.1 us (pending) | 0.02 % (TRIM 163) | 0.41 % (TRIM 118) |
 | first trim step settling to 0.1 % (loop bench, budget 5 us) | | | 6.14 us | 8.84 us |
-| trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.175 MHz | 1.027 MHz | 1.358 MHz |
-| trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 5.300 MHz | 4.586 MHz | 6.311 MHz |
-| supply_pull at TRIM 128 | 3 % | 0.32 % | stops at 6.1 us (pending) | 0.26 % |
-| drift at TRIM 128, -40 to 105 C | 8 % (4 % goal) | 0.44 % | 1.29 % | 1.70 % |
-| startup: worst error from 40 us on, after a 10 us ramp | 10 % | 0.029 % | 0.033 % | 0.047 % |
-| reference_startup: worst settling (drawn core) | 20 us | 3.98 us | 4.01 us | 4.02 us |
+| trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.175 MHz | 1.026 MHz | 1.358 MHz |
+| trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 5.300 MHz | 4.587 MHz | 6.311 MHz |
+| supply_pull at TRIM 128 | 3 % | 0.32 % | 0.42 % | 0.26 % |
+| drift at TRIM 128, -40 to 105 C | 8 % (4 % goal) | 0.44 % | 1.27 % | 1.70 % |
+| startup: worst error from 40 us on, after a 10 us ramp | 10 % | 0.026 % | 0.032 % | 0.028 % |
+| reference_startup: worst settling (drawn core) | 20 us | 3.98 us | 4.01 us | 4.01 us |
 | supply_current at 2.2 MHz (TRIM 120 and 152) | 6 uA (tt) | 3.80 uA | | |
 | f at TRIM 128 and 27 C, corner supplies (drift bench) | | 2.010 MHz | 1.719 MHz | 2.368 MHz |
 
-Under ten fixed-seed mismatch samples at tt, f(0) stays at or below 1.296 MHz and f(255) at or
-above 5.117 MHz. The restorer's CLK swings below 10 % and above 90 % of VDDD in every bench
+Under ten fixed-seed mismatch samples at tt, f(0) stays at or below 1.216 MHz and f(255) at or
+above 4.979 MHz. The restorer's CLK swings below 10 % and above 90 % of VDDD in every bench
 (R7). The reference start-up figure is the worst of a 10 us and a 1 ms VDD ramp, EN rising, and
-brown-outs to 0.6 V and 1.2 V followed by an EN cycle. The trim search, the model, the logic
-benches and the flow are not built yet.
+brown-outs to 0.6 V and 1.2 V followed by an EN cycle. The planted faults are caught: the ring
+supplied from VDDD (`fault_circuit`) fails supply_pull, and a shorted rstring unit in the drawing
+(`fault_layout`) fails LVS. The trim search, the model, the logic benches and the flow are not
+built yet.
 
 The drawn core is 204 x 84 um, `core.area_um2` = 17147 (0.017 mm2 against 0.025 mm2), with zero
 DRC errors and an LVS match in `signoff/core.toml`. `layout/core.py` draws it from one module a
