@@ -102,6 +102,10 @@ make loop    # calibration loop at typical: CLK before and after calibration, fi
 make test    # measurement tests, then signoff run on both configurations, then signoff/pending
 ```
 
+At tt the loop bench stops in ngspice with a time step too small (listed in `signoff/pending`),
+so `make loop` ends with that error for now; `signoff sim signoff/siltagclock.toml loop --corner
+ss_cold` runs the same loop through.
+
 `bash .ci/run` installs what is missing and runs `make test`. `make characterise` runs the
 reference and ring characterisation at tt, and `make crossings` and `make mismatch` run the
 corner crossings and the mismatch samples of `doc/crossings.rst`.
