@@ -50,22 +50,10 @@ def parameters(text):
 GROUND = {"0", "vss", "gnd"}
 
 
-def grounded(line):
-    """A coupling capacitor as two capacitors to ground; any other line as it is."""
-    words = line.split()
-    if len(words) < 4 or not line[:1] in "Cc" or line[:1] == ".":
-        return [line]
-    name, first, second, value = words[:4]
-    if first.lower() in GROUND or second.lower() in GROUND or first == second:
-        return [line]
-    number(value)
-    return [f"{name}a {first} VSS {value}", f"{name}b {second} VSS {value}"]
-
-
 def reduce(lines):
     """The reduced lines, and a count of (merged fingers, dropped dummies)."""
     kept, merged, groups, dropped = [], 0, {}, 0
-    for line in (part for whole in lines for part in grounded(whole)):
+    for line in lines:
         if line.lstrip().startswith("+"):
             raise ReduceError("continuation lines are not read")
         mos = MOS.match(line)
@@ -112,44 +100,58 @@ def terminals(words):
     raise ReduceError(f"element not read: {words[0]}")
 
 
+def is_end(line):
+    words = line.split()
+    return bool(words) and words[0].lower() == ".ends"
+
+
 def lumped(lines):
-    """Capacitors to ground summed per net; nets that nothing but such capacitors and resistors
-    to ground touches dropped with them."""
-    touched = set()
-    elements = []
+    """Every capacitor as capacitance to ground, summed per net and written once at the end of its
+    subcircuit; a capacitor between two nets counts on both. Nets that nothing but capacitors and
+    resistors to ground touches are dropped with them."""
+    blocks, block = [], []
     for line in lines:
+        block.append(line)
+        if is_end(line):
+            blocks.append(block)
+            block = []
+    if block:
+        blocks.append(block)
+    return [line for block in blocks for line in lumped_block(block)]
+
+
+def lumped_block(lines):
+    touched, elements = set(), []
+    for index, line in enumerate(lines):
         words = line.split()
         if not words or words[0][:1] in "*.":
             if words and words[0].lower() == ".subckt":
                 touched.update(words[2:])
-            elements.append((line, None))
             continue
         nets = terminals(words)
-        elements.append((line, (words, nets)))
-        if words[0][:1] in "Cc" or (words[0][:1] in "Rr" and any(is_ground(net) for net in nets)):
-            continue
-        touched.update(nets)
-    kept, sums, order = [], {}, []
-    for line, parsed in elements:
-        if parsed is None:
-            if line.split()[:1] and line.split()[0].lower() == ".ends":
-                kept.extend(f"Cg{index} {net} {ground} {sums[(net, ground)]:.6g}"
-                            for index, (net, ground) in enumerate(order))
-            kept.append(line)
-            continue
-        words, nets = parsed
-        passive = words[0][:1] in "CcRr"
-        if passive and all(is_ground(net) or net not in touched for net in nets):
-            continue
-        if words[0][:1] in "Cc" and any(is_ground(net) for net in nets) and len(words) == 4:
-            net, ground = (nets[1], nets[0]) if is_ground(nets[0]) else (nets[0], nets[1])
-            if (net, ground) not in sums:
-                sums[(net, ground)] = 0.0
-                order.append((net, ground))
-            sums[(net, ground)] += number(words[3])
-            continue
-        kept.append(line)
-    return kept
+        elements.append((index, words, nets))
+        if words[0][:1] in "Cc":
+            if len(words) != 4:
+                raise ReduceError(f"a capacitor with parameters is not read: {line}")
+        elif not (words[0][:1] in "Rr" and any(is_ground(net) for net in nets)):
+            touched.update(nets)
+
+    sums, dropped = {}, set()
+    for index, words, nets in elements:
+        if words[0][:1] in "Cc":
+            ground = next((net for net in nets if is_ground(net)), "VSS")
+            for net in dict.fromkeys(nets) if nets[0] != nets[1] else ():
+                if net in touched and not is_ground(net):
+                    sums[net, ground] = sums.get((net, ground), 0.0) + number(words[3])
+            dropped.add(index)
+        elif words[0][:1] in "Rr" and not any(net in touched and not is_ground(net) for net in nets):
+            dropped.add(index)
+
+    capacitors = [f"Cg{index} {net} {ground} {value:.6g}" for index, ((net, ground), value) in enumerate(sums.items())]
+    kept = [line for index, line in enumerate(lines) if index not in dropped]
+    if kept and is_end(kept[-1]):
+        return kept[:-1] + capacitors + kept[-1:]
+    return kept + capacitors
 
 
 def device_line(group):

@@ -101,3 +101,20 @@ def test_a_net_joined_by_a_resistor_between_signals_stays():
 def test_garbled_capacitor_fails():
     with pytest.raises(reduce.ReduceError):
         reduced(["Cw1 A B three"])
+
+
+def test_each_subcircuit_gets_its_own_capacitors():
+    lines, _ = reduce.reduce([".subckt one A VSS", "Cw0 A VSS 1e-15", ".ends one",
+                              ".subckt two A VSS", "Cw0 A VSS 3e-15", ".ends two"])
+    assert lines == [".subckt one A VSS", "Cg0 A VSS 1e-15", ".ends one",
+                     ".subckt two A VSS", "Cg0 A VSS 3e-15", ".ends two"]
+
+
+def test_capacitors_outside_a_subcircuit_are_kept():
+    lines, _ = reduce.reduce(["X0 A G B VSS sg13_lv_nmos w=1u l=0.13u", "Cw0 A VSS 1e-15", "Cw1 A VSS 2e-15"])
+    assert ground_caps(lines) == pytest.approx({"A": 3e-15})
+
+
+def test_capacitor_with_parameters_fails():
+    with pytest.raises(reduce.ReduceError):
+        reduced(["Cw1 A VSS 1e-15 m=2"])
