@@ -163,7 +163,7 @@ Benches on the extracted core
 * **Sign-off over 30 minutes.** In the clean-clone run the specification check took 2075 s, set
   by the loop bench at ss_cold (2068 s of analysis, 1904 s at ff_hot), with eleven ngspice runs
   on eight cores. ``rusage all`` of one trim case (TRIM 0, 27 C, 22 us, tt, scratch copies of the
-  generated deck) gave 19.2 s with 1323 circuit equations. With every rppd and rsil unit
+  generated deck on the extracted core) gave 19.2 s with 1323 circuit equations. With every rppd and rsil unit
   replaced by a plain resistor (a profiling copy only) it took 12.6 s with 823 equations, so the
   100 r3_cmc resistors, each with its own internal and thermal nodes, take a third of the time;
   without the nine kit buffers of TRIM and EN (profiling copy) it took 15.7 s. Runs side by side
@@ -174,7 +174,8 @@ Benches on the extracted core
     each held by a 1e15 ohm resistor). ``siltagclock/reduce.py`` now sums the capacitors of each
     net into one and drops the floating nets: 147 capacitors and 1165 equations, with the
     capacitance of every other net unchanged to 4 ppm (tests/test_reduce.py).
-  - KLU in place of Sparse 1.3. The trim bench at tt gave the same f0 and f255 to 0.01 %
+  - KLU in place of Sparse 1.3. The trim bench at tt (``signoff sim``, extracted core) gave the
+    same f0 and f255 to 0.01 %
     (1.17481 and 5.29996 MHz under Sparse, 1.17491 and 5.29986 MHz under KLU with the summed
     capacitors), and the pull bench at ss_cold, which had stopped at 6.1 us under Sparse, ran
     through at 0.42 %.
@@ -182,7 +183,8 @@ Benches on the extracted core
     sg13g2_buf_1) in place of kit buffers, and in the loop bench the DONE and RSTN drivers, which
     met only the logic, are gone.
   - The trim bench ends its TRIM 255 cases at 14 us and measures them over 8 to 14 us: over 144
-    stored trim runs at TRIM 255 (three corners, the crossings and the mismatch samples), f over
+    stored trim runs at TRIM 255 on the extracted core (the three corners and ten mismatch samples
+    of the two earlier clean-clone runs, the crossings and scratch runs), f over
     8 to 14 us lies within 0.015 % of f over 14 to 22 us. TRIM 0 settles more slowly (0.2 to
     0.5 % off over 10 to 16 us) and keeps 14 to 22 us. The trim bench at tt then took 170 s of
     analysis against 374 s beside it before.
