@@ -43,12 +43,12 @@ loop: setup cosim layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # TESTS AND SIGN-OFF
-# The drawn core's configuration runs beside the long one on two of the eight cores, so that no
-# ngspice run waits for a core: the three loop runs, listed first, hold three of the other six.
+# The drawn core's configuration runs beside the long one on one of the eight cores, so that no
+# ngspice run waits for a core: the three loop runs, listed first, hold three of the other seven.
 test: setup cosim layout
 	$(PYTHON) -m pytest -q tests
-	signoff run -j 2 $(CORE) > $(BUILD)/core.signoff.log 2>&1 & core=$$!; \
-	signoff run -j 6 $(CONFIG); status=$$?; \
+	signoff run -j 1 $(CORE) > $(BUILD)/core.signoff.log 2>&1 & core=$$!; \
+	signoff run -j 7 $(CONFIG); status=$$?; \
 	wait $$core; core_status=$$?; cat $(BUILD)/core.signoff.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	[ $$status -eq 0 ] && [ $$core_status -eq 0 ]

@@ -16,3 +16,15 @@ C4 LATCHN VSS 2f
 C5 GATED VSS 1f
 C6 CLK VSS 10f
 .ends restorer_wires
+
+.subckt plain_ring_wires BIASN BIASP N1 N2 N3 N4 N5 GATED CLK VSS
+C1 BIASN VSS 12f
+C2 BIASP VSS 12f
+C3 N1 VSS 2f
+C4 N2 VSS 2f
+C5 N3 VSS 2f
+C6 N4 VSS 2f
+C7 N5 VSS 3f
+C8 GATED VSS 1f
+C9 CLK VSS 10f
+.ends plain_ring_wires

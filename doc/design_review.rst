@@ -41,15 +41,15 @@ finding is kept below with the run or test that covers it. Rows, benches and fig
      - blocks function, search
      - The counter was never cleared between pulses, so every bit after the first is cleared.
      - The synchronised rising edge of CAL clears the counter.
-     - Rows function_typical and function (loop bench). The self-checking logic bench comes
-       with the model and is pending.
+     - Rows function_typical and function (loop bench), and row logic_bench: the logic bench
+       checks every pulse's count against f times 116 us under three frequency laws.
    * - DR5
      - blocks search
      - Counting edges rather than whole periods, and carries at equal switches, put the final
        frequency at -1.05 % at ss_cold.
      - Whole periods are counted, and the trim switches scale with their segments.
-     - Rows function_typical and function. Row search and the largest code step come with the
-       trim search and are pending.
+     - Rows function_typical, function and search (the trim search runs the logic on the model
+       fitted at each corner). The logic bench checks the final code against each law's band.
    * - DR6
      - blocks trim_low
      - bcs passives raise f by about 40 %, and a linear string leaves f(0) at 1.83 MHz at ff_hot.
@@ -85,8 +85,8 @@ finding is kept below with the run or test that covers it. Rows, benches and fig
        rises with a wrong code.
      - Count only after CAL has been seen low since reset or EN. Pulses under 32 periods are
        ignored and do not advance the SAR.
-     - Rows function_typical and function cover the normal burst. The cut, glitch, missing,
-       ninth and stuck-high pulses belong to the logic bench, which is pending.
+     - Rows function_typical and function cover the normal burst. Row logic_bench runs the cut,
+       glitch, missing, ninth, short and stuck-high pulses and EN dropping during the search.
    * - DR11
      - margin
      - The current budget left out IRING and the ring's PMOS bias branch (about 1 uA).
@@ -128,8 +128,8 @@ finding is kept below with the run or test that covers it. Rows, benches and fig
        bench keeps that gap.
      - An Icarus run of tagclock_cal against an ideal clock whose frequency follows TRIM showed
        the case: with CAL rising 0.5 us after RSTN, DONE stayed low after eight pulses; with
-       10 us it rose at TRIM 129. The loop bench keeps a 22 us gap. The logic bench at that
-       limit is pending.
+       10 us it rose at TRIM 129. The loop bench keeps a 22 us gap. The logic bench runs CAL
+       rising 10 us after RSTN (row logic_bench), and the datasheet states the rule.
    * - R4
      - blocks drift, trim
      - A temperature or supply sweep that silently stays at one condition reads a drift near 0 %,
@@ -185,7 +185,8 @@ finding is kept below with the run or test that covers it. Rows, benches and fig
      - cosmetic
      - Above TRIM 230 at ss_cold the reference cascodes leave saturation, so f follows VDD.
      - Trim bench at ss_cold with VDD 2.5 V as a crossing.
-     - ``make crossings`` (corner ``ss_cold_2v5``), recorded in ``doc/crossings.rst``.
+     - ``make crossings`` (corner ``ss_cold_2v5``), recorded in ``doc/crossings.rst``. The
+       model's VDD term is fitted at each corner from a run at the other end of the VDD range.
    * - R12
      - blocks CI
      - The loop bench took about 1450 s at each corner and CI 24.7 minutes before extraction, the

@@ -207,3 +207,44 @@ Restorer
   The same circuit without the delay and with a 5 ns print step had run to the end at all three
   corners, so the loop deck went back to that form. The shim cannot undo a step, so any later
   change of the deck's timing can bring the fault back.
+
+Trim search and model
+---------------------
+
+Runs are ``signoff sim signoff/siltagclock.toml trimsearch`` on the extracted core, in scratch
+folders, unless they say otherwise.
+
+* **Search bench ended with TRIM unknown.** The bench first gave RSTN and EN their low level in
+  their declarations, so no falling edge reached the asynchronous reset, TRIM stayed unknown and
+  the model (which gives an unknown CLK for an unknown TRIM) never clocked the logic (ff_hot). The
+  inputs now leave X at 1 ns, as in the logic bench.
+* **TC_FIXED out of its search range.** At ss_cold the two fit codes at 27 C differ in frequency
+  change by 24 %, which needs a TC of the fixed part above the first bracket of +-0.006 /K. The
+  bracket now follows the temperature step, so that the fixed part stays positive there, up to
+  0.05 /K.
+* **Time step too small in a mismatch sample.** Tt sample 2 stopped at TRIM 128 (4.29 us, at the
+  TRIM 7 driver's input) in the check deck, after its fit deck had run
+  (``signoff sim ... trimsearch --corner tt --samples 2``). Gear integration in the trim search's
+  decks was tried: it ran the case, but doubled the analysis time (430 s for the fit deck at tt
+  against 175 s, and 139 s against 39 s for TRIM 240 at -40 C), which the CI budget cannot take, so
+  it was reverted. The row calibrated_error_mismatch stands in signoff/pending.
+* **Model at ss_cold.** With the law f = F_REF (R / R(128))^-EXPONENT, R = R_FIXED + 255 - TRIM,
+  fitted to TRIM 16, 80, 176 and 240, the model meets the extracted core within 0.18 % at tt and
+  0.14 % at ff_hot but misses it by 3.56 % at TRIM 255 at ss_cold (0.54 % at 0, 0.62 % at 128).
+  Fourteen codes were run at ss_cold (the trim search's own twelve cases and six more in a scratch
+  deck of the same circuit), and f against TRIM is not smooth there: the local exponent rises from
+  1.15 (TRIM 176 to 208) to 1.38 (above 240), and TRIM 128 lies about 1 % above any smooth curve
+  through its neighbours. Three attempts, each a refit of those stored runs:
+
+  - A curvature term (log f quadratic in log R) on the same four codes: 1.85 % at TRIM 255, and on
+    tt data the four-point fit became ill-conditioned (R_FIXED fell to 1.3 and TRIM 255 missed by
+    54 %).
+  - Curvature with five or six codes spread to the ends (for example 8, 48, 163, 224, 240, 248):
+    0.36 % at TRIM 0, 0.85 % at 128 and 0.09 % at 255. No set of fit codes tried brought TRIM 128
+    within 0.5 %.
+  - Separate weights for the upper string segments (bits 7, 6 and 5) on all eleven other codes:
+    residuals of 0.6 to 2.9 %, so the missing share is not a segment weight either.
+
+  The row stays in signoff/pending with its figure. At ss_cold the trim search still lands at
+  TRIM 163 with 0.02 % calibrated error on the transistors, because the search error (0.15 %)
+  is taken near 2.2 MHz, where the fit codes lie close.

@@ -1,0 +1,7 @@
+# TIMING REPAIR ON THE BUILT TREE
+set ::clock_tree_built 1
+source $::env(TAGCLOCK_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

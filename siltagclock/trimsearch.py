@@ -1,0 +1,217 @@
+"""Trim search on the extracted core: the model's fit, the logic's search on the model, and the transistor check."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import fit, measure, post
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+TARGET_HZ = 2.2e6
+TEMPS = (-40.0, 27.0, 105.0)
+VDD_RANGE = (2.1, 2.5)
+
+# Codes of the fit; the model is judged at CHECK_CODES, which the fit never uses
+FIT_CODES = (16, 80, 176, 240)
+CHECK_CODES = (0, 128, 255)
+SHORT_CODES = (255,)  # settle within post.FAST_SETTLED
+
+# EN rises at 2 us behind its buffer
+EN_RISE = 2.0e-6
+START_BAND = 0.1  # the start-up row's band
+RUN_TIMEOUT = 1500  # seconds a deck may take before the bench fails
+
+# Cal burst of the search bench, in ns
+CAL_PULSE_NS = 116000
+CAL_GAP_NS = 10000
+CAL_FIRST_NS = 42000
+
+
+class Case:
+    """One transient: TRIM, VDD and temperature, and how long it runs."""
+
+    def __init__(self, code, vdd, temp):
+        self.code, self.vdd, self.temp = int(code), float(vdd), float(temp)
+        self.name = "case_" + post.case_name(self.code, self.vdd, self.temp)
+        self.window = post.FAST_SETTLED if self.code in SHORT_CODES else post.SETTLED
+
+    @property
+    def stop(self):
+        return self.window[1]
+
+
+def fit_cases(corner):
+    """Fit codes at the corner, one code at the other VDD, three runs at the other temperatures."""
+    other_vdd = VDD_RANGE[1] if corner.vdd < sum(VDD_RANGE) / 2 else VDD_RANGE[0]
+    first, second = [temp for temp in TEMPS if abs(temp - corner.temp) > 1]
+    cases = [Case(code, corner.vdd, corner.temp) for code in FIT_CODES]
+    cases.append(Case(FIT_CODES[2], other_vdd, corner.temp))
+    cases += [Case(FIT_CODES[0], corner.vdd, first), Case(FIT_CODES[-1], corner.vdd, first)]
+    cases.append(Case(FIT_CODES[1], corner.vdd, second))
+    return cases
+
+
+# DECKS
+# Every deck of one run holds the same circuit text, so that each draws the same mismatch.
+
+def oscillator_subcircuit():
+    """cells/osc.spice without its include, because the cells come from signoff's netlist."""
+    lines = (ROOT / "cells/osc.spice").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
+def circuit(header, netlist, corner):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return "\n".join([
+        f".include {header}",
+        f".include {netlist}",
+        f".include {pdk / STDCELLS}",
+        oscillator_subcircuit(),
+        (ROOT / "benches/fixture.spice").read_text(),
+        f".param vdd={corner.vdd:g} vddd={corner.vddd:g} trim=128",
+        ".param vhigh={0.999*vddd}",
+        "vdd vdd 0 pwl(0 0 1u {vdd})",
+        "vddd vddd 0 pwl(0 0 1u {vddd})",
+        "ven endrive 0 pwl(0 0 2u 0 2.005u {vhigh})",
+        "ren endrive enin 1k",
+        "x1 vdd vddd vddd 0 enin clkroot osc_fixture trim={trim}",
+    ])
+
+
+def deck(title, circuit_text, cases):
+    control = [".control", "save v(clkroot) v(x1.clk) v(vdd) v(vddd)"]
+    for case in cases:
+        control += [
+            f"alterparam trim={case.code}",
+            f"alterparam vdd={case.vdd:g}",
+            "reset",
+            f"option temp={case.temp:g}",
+            f"echo case {case.name}",
+            f"tran 5n {case.stop * 1e6:g}u uic",
+            "rusage time",
+            f"wrdata {case.name}.txt v(clkroot) v(x1.clk) v(vdd) v(vddd)",
+        ]
+    control += [".endc", ".end"]
+    return "\n".join([f"* trim search: {title}", circuit_text, *control]) + "\n"
+
+
+def simulate(folder, title, circuit_text, cases, corner):
+    """Run one deck of cases; return {case name: frequency in Hz} and the analysis time."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(title, circuit_text, cases))
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              timeout=RUN_TIMEOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"^\s*(error|fatal)|timestep too small", text, re.I | re.M):
+        raise measure.MeasureError(f"ngspice failed in {folder}/run.sp (exit {done.returncode})")
+    post.check_temperatures(folder, {case.name: case.temp for case in cases})
+    found, edges = {}, []
+    for case in cases:
+        found[case.name] = post.settled_case(folder, case.name, case.vdd, corner.vddd, edges, case.window)
+    return found, post.analysis_seconds(folder) or 0.0
+
+
+def start_delay(folder, cases, settled):
+    """Median time from EN to the clock edge after which every period lies within START_BAND of the settled one.
+
+    The ring starts at once on the reference's first current and runs fast until the reference settles, so
+    the model's delay ends where the clock first holds its frequency.
+    """
+    delays = []
+    for case in cases:
+        data = measure.read_wrdata(folder / f"{case.name}.txt", post.COLUMNS)
+        edges = measure.crossings(data["time"], data["root"], max(data["root"]) / 2, "rise", EN_RISE)
+        period = 1 / settled[case.name]
+        late = [k for k in range(1, len(edges)) if abs((edges[k] - edges[k - 1]) / period - 1) > START_BAND]
+        begin = late[-1] if late else 0
+        if begin >= len(edges) - 2:
+            raise measure.MeasureError(f"{case.name}: the clock never holds its frequency")
+        delays.append(edges[begin] - EN_RISE)
+    delays.sort()
+    return delays[len(delays) // 2]
+
+
+# SEARCH ON THE MODEL
+
+def search(folder, parameters, corner):
+    """Run tagclock_cal on the model in Icarus; return the code found and the model's frequency there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tagclock_osc_fit.svh").write_text(fit.include_text(parameters))
+    image = folder / "search.vvp"
+    sources = [ROOT / "rtl/tagclock_cal.sv", ROOT / "model/tagclock_osc.sv", ROOT / "benches/search_tb.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(image), *map(str, sources),
+                            f"-Psearch_tb.VDD={corner.vdd}", f"-Psearch_tb.TEMP={corner.temp}"],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise measure.MeasureError(f"iverilog failed: {build.stderr.strip()}")
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    (folder / "search.log").write_text(done.stdout + done.stderr)
+    found = re.search(r"^search_tb: DONE TRIM (\d+) frequency (\S+) Hz$", done.stdout, re.M)
+    if done.returncode != 0 or not found:
+        raise measure.MeasureError(f"the search bench ended without a result (see {folder}/search.log)")
+    return int(found.group(1)), float(found.group(2))
+
+
+# BENCH
+
+def run(folder, environ):
+    corner = post.Corner(environ)
+    try:
+        header, netlist = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise measure.MeasureError(f"{error} is not set") from None
+    circuit_text = circuit(header, netlist, corner)
+    seconds = 0.0
+
+    # fit
+    cases = fit_cases(corner)
+    measured, spent = simulate(folder / "fit", "fit", circuit_text, cases, corner)
+    seconds += spent
+    points = [(case.code, case.vdd, case.temp, measured[case.name]) for case in cases]
+    parameters = fit.fit(points, corner.vdd, corner.temp)
+    parameters["START_NS"] = start_delay(folder / "fit", cases, measured) * 1e9
+    (folder / "fit.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+
+    # search on the model
+    code, model_hz = search(folder / "search", parameters, corner)
+
+    # transistors at the code found and at the judged codes
+    codes = [code] + [judged for judged in CHECK_CODES if judged != code]
+    cases = [Case(judged, corner.vdd, corner.temp) for judged in codes]
+    measured, spent = simulate(folder / "check", "check", circuit_text, cases, corner)
+    seconds += spent
+    transistor = {case.code: measured[case.name] for case in cases}
+    model_errors = [measure.error_pct(fit.frequency(parameters, judged, corner.vdd, corner.temp), transistor[judged])
+                    for judged in CHECK_CODES]
+
+    yield "trim_found", code
+    yield "search_error_pct", measure.error_pct(model_hz, TARGET_HZ)
+    yield "calibrated_error_pct", measure.error_pct(transistor[code], TARGET_HZ)
+    yield "model_error_pct", max(model_errors)
+    for judged, error in zip(CHECK_CODES, model_errors):
+        yield f"model_error_{judged}_pct", error
+    yield "analysis_s", seconds
+
+
+def main(environ=None):
+    environ = os.environ if environ is None else environ
+    folder = Path(environ.get("SIGNOFF_DIR", "build/trimsearch"))
+    began = time.time()
+    try:
+        for name, value in run(folder, environ):
+            print(f"{name} = {value:.6g}", flush=True)
+    except (measure.MeasureError, subprocess.TimeoutExpired, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"trimsearch: {time.time() - began:.0f} s of wall time", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

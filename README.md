@@ -74,6 +74,21 @@ yet is listed in `signoff/pending`, which CI prints.
 | core | `cells/core.spice` | ref, rstring, ring | VDD VSS EN TRIM7..TRIM0 IRAIL RAIL OUTP OUTN |
 | osc | `cells/osc.spice` | core, rail, restorer | VDD VDDD VSS EN TRIM7..TRIM0 CLK |
 | tagclock_cal | `rtl/tagclock_cal.sv` | sg13g2_stdcell | CLK RSTN EN CAL TRIM[7:0] DONE |
+| tagclock_osc | `model/tagclock_osc.sv` | real-number model of osc | VDD TEMP (real) TRIM[7:0] EN CLK |
+| plain_ring | `cells/plain_ring.spice` | lv NMOS and PMOS, rppd, cap_cmim | VDDD VSS EN CLK |
+
+`plain_ring` is not part of the product. It is the usual current-starved ring, biased and powered
+from VDDD and sized for 2.2 MHz at tt, run through the same supply-pull bench for the datasheet.
+
+The model's frequency follows its equations: R = R_FIXED (1 + TC_FIXED dT) + (255 - TRIM) in
+string steps, f = F_REF (R / R(128))^-EXPONENT with first-order VDD and temperature terms and a
+second-order temperature term, and a start-up delay after EN. The trim search
+(`siltagclock/trimsearch.py`) fits it at each corner and mismatch sample to eight runs of the
+extracted core (`siltagclock/fit.py`, never at TRIM 0, 128 or 255), runs `tagclock_cal` on it in
+Icarus (`benches/search_tb.sv`) with eight 116 us CAL pulses, and then simulates the transistors at
+the code found and at TRIM 0, 128 and 255. The logic has a self-checking bench around the model
+(`benches/logic_tb.sv`), a reset test (`benches/reset_tb.sv`) and the stock OpenROAD flow
+(`scripts/flow.py` with `flow/`).
 
 The core's layout is drawn by `layout/core.py` (`layout/ref.py`, `layout/rstring.py` and
 `layout/ring.py` hold one block each, `layout/kit.py` the kit's PCells and vias), and
@@ -89,8 +104,9 @@ Design notes are in `doc/`: the temperature design (`doc/temperature.rst`), the 
 
 ## Set-up and use
 
-The machine needs ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with pip (gdstk, klayout and pytest come from `requirements.txt`), and
+The machine needs ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip
+(gdstk, klayout, numpy, matplotlib and pytest come from `requirements.txt`), and
 `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which also lists
 every part not built yet.
