@@ -131,7 +131,135 @@ high when RSTN or EN releases the search is not measured.
 Electrical characteristics
 --------------------------
 
-.. include:: datasheet_figures.rst
+All figures in this table come from the CI run of commit de937bd (``bash .ci/run`` on a clean
+clone), whose figures are equal to those of the run of 25c73cd that the plots are drawn from. Min, typical and max are taken over the three corners, the typical value being tt, unless
+the row says otherwise. Transistor figures are extracted (core) with the rail and restorer
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Source
+   * - f at TRIM 128
+     - 27 C, corner supplies (drift bench)
+     - 1.719 MHz
+     - 2.010 MHz
+     - 2.368 MHz
+     - extracted
+   * - f at TRIM 0, highest over -40, 27, 105 C
+     - corner process and supplies (trim bench)
+     - 1.026 MHz
+     - 1.175 MHz
+     - 1.358 MHz
+     - extracted
+   * - f at TRIM 255, lowest over -40, 27, 105 C
+     - corner process and supplies (trim bench)
+     - 4.587 MHz
+     - 5.300 MHz
+     - 6.311 MHz
+     - extracted
+   * - f at TRIM 0 and 255 under mismatch
+     - ten fixed-seed samples at tt
+     - f(255) 4.979 MHz
+     -
+     - f(0) 1.216 MHz
+     - extracted
+   * - Calibrated error from 2.2 MHz
+     - TRIM found by the search on the model, transistors (trimsearch)
+     - 0.015 %
+     - 0.151 %
+     - 0.408 %
+     - extracted
+   * - Calibrated error under mismatch
+     - four of five samples at tt; sample 2 stops in ngspice (signoff/pending)
+     - 0.080 %
+     -
+     - 0.487 %
+     - extracted
+   * - Search error from 2.2 MHz
+     - model with logic, at the code found (trimsearch)
+     - 0.136 %
+     - 0.136 %
+     - 0.420 %
+     - model
+   * - Trim code found
+     - trimsearch (tt, ss_cold, ff_hot)
+     - 118
+     - 143
+     - 163
+     - model with logic
+   * - Model error at TRIM 0, 128, 255
+     - against transistors (trimsearch); ss_cold misses the 0.5 % limit
+     - 0.136 %
+     - 0.180 %
+     - 3.56 %
+     - model
+   * - Error after calibration, whole loop
+     - transistors with the logic in ngspice (loop bench, ss_cold and ff_hot; tt stops)
+     - 0.018 %
+     -
+     - 0.409 %
+     - extracted
+   * - Supply pull at TRIM 128
+     - VDD 2.1 to 2.5 V, VDDD 1.08 to 1.32 V (pull bench)
+     - 0.26 %
+     - 0.32 %
+     - 0.42 %
+     - extracted
+   * - Supply pull, plain ring on VDDD
+     - same bench (pull_plain)
+     - 1.35 %
+     - 1.79 %
+     - 1.54 % (ff_hot)
+     - schematic
+   * - Drift at TRIM 128
+     - -40 to 105 C, relative to 27 C (drift bench)
+     - 0.44 %
+     - 0.44 %
+     - 1.70 %
+     - extracted
+   * - Start-up error
+     - from 40 us after a 10 us VDD ramp (start-up bench)
+     - 0.026 %
+     - 0.026 %
+     - 0.032 %
+     - extracted
+   * - Reference start-up to 5 %
+     - worst of five cases: 10 us and 1 ms ramps, EN, two brown-outs (refstart, core configuration)
+     - 3.98 us
+     - 3.98 us
+     - 4.01 us
+     - extracted
+   * - Supply current, VDD and VDDD
+     - 2.3 V, 1.2 V, 27 C, at 2.2 MHz from TRIM 120 and 152 (current bench)
+     -
+     - 3.80 uA
+     -
+     - extracted
+   * - CLK edges, 10 to 90 %
+     - restorer output, slowest of the trim bench
+     -
+     - 0.99 ns
+     - 1.63 ns
+     - extracted
+   * - Period jitter
+     - not estimated yet (signoff/pending)
+     -
+     -
+     -
+     -
+
+The logic, ``tagclock_cal``, goes through the stock OpenROAD flow (``scripts/flow.py``, same CI
+run): 148 cells and 2482 um2 of cell area, no routing or antenna violation, and worst slacks with
+a 5 % derate of 4.50 ns for setup (slow corner) and 0.117 ns for hold (fast corner) at a 40 ns
+clock period. The fastest CLK in that run is 9.01 MHz (TRIM 255 at -40 C, ff_hot, trim bench, 111 ns), so the
+period holds a margin of 2.8. Its self-checking bench reports no failure in fourteen cases and its
+reset test no unknown output.
 
 Plots
 -----
@@ -145,9 +273,9 @@ Frequency change from 27 C at TRIM 128 (drift bench, extracted).
 
 .. image:: plots/drift.png
 
-Supply pull at TRIM 128 against VDDD at VDD 2.3 V, this oscillator beside a plain current-starved
-ring biased and powered from VDDD (``cells/plain_ring.spice``, schematic). VDD moves neither by
-more than 0.05 %.
+Supply pull at TRIM 128 against VDDD at VDD 2.3 V, this oscillator (extracted) beside a plain
+current-starved ring biased and powered from VDDD (``cells/plain_ring.spice``, schematic). VDD
+from 2.1 to 2.5 V moves this oscillator by 0.2 % and the plain ring by less than 0.001 %.
 
 .. image:: plots/pull.png
 

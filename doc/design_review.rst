@@ -197,7 +197,8 @@ finding is kept below with the run or test that covers it. Rows, benches and fig
        within 0.015 % of 14 to 22 us in 144 runs). A third of the time went to the 100 kit
        resistors and a fifth to the drivers, so the extracted core's capacitors are summed per
        net, KLU replaces Sparse 1.3, TRIM is driven by kit inverters, and the loop's DONE and
-       RSTN drivers are gone. Both configurations run side by side on six and two cores. The step
-       limit stays at 5 ns (doc/failures.rst, "Sign-off over 30 minutes").
+       RSTN drivers are gone. Both configurations run side by side on seven and one cores. The step
+       limit stays at 5 ns (doc/failures.rst, "Sign-off over 30 minutes"). With the trim search,
+       the plain ring, the logic benches and the flow, CI took 29 min 26 s (commit de937bd).
      - CI wall time and the loop's analysis time in the README: the clean-clone run took 20
        minutes on 8 cores, with 1042 s of loop analysis at ss_cold.

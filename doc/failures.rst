@@ -228,6 +228,16 @@ folders, unless they say otherwise.
   decks was tried: it ran the case, but doubled the analysis time (430 s for the fit deck at tt
   against 175 s, and 139 s against 39 s for TRIM 240 at -40 C), which the CI budget cannot take, so
   it was reverted. The row calibrated_error_mismatch stands in signoff/pending.
+* **Planted model fault not counted.** The first clean-clone run with the trim search judged
+  ``fault_circuit_model`` on model_agreement. The fault was seen (model error 153 to 214 %,
+  calibrated error 19 to 25 %), but signoff counts a fault only on a row that passes without it,
+  and model_agreement misses at ss_cold. The fault is now judged on calibrated_error.
+* **Sign-off at 30 minutes.** That run took 30 min 5 s on 8 cores. The planted faults start while
+  the loop bench still holds three slots, and the model fault's third trim search waited for the
+  first two (575 s for the faults). The model fault is now listed first, so that its three runs
+  take the first free slots. The next run (de937bd) took 29 min 26 s with 568 s for the faults:
+  signoff runs each fault's corners two at a time (``-j 2`` in its fault runs), so the order
+  saves little. The margin to 30 minutes is half a minute.
 * **Model at ss_cold.** With the law f = F_REF (R / R(128))^-EXPONENT, R = R_FIXED + 255 - TRIM,
   fitted to TRIM 16, 80, 176 and 240, the model meets the extracted core within 0.18 % at tt and
   0.14 % at ff_hot but misses it by 3.56 % at TRIM 255 at ss_cold (0.54 % at 0, 0.62 % at 128).

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -60,6 +61,9 @@ def trim_curves(spec, out):
     axes.set_xlabel("TRIM")
     axes.set_ylabel("f (MHz)")
     axes.set_yscale("log")
+    axes.set_yticks([1, 1.5, 2, 3, 4, 6])
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.legend(fontsize=6)
     save(figure, out / "trim_curves.png")
 
