@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from siltagclock import fit, measure, post  # noqa: E402
+from siltagclock import fit, measure, post, trimsearch  # noqa: E402
 
 CORNERS = {"tt": (2.3, 1.2, 27.0), "ss_cold": (2.1, 1.08, -40.0), "ff_hot": (2.5, 1.32, 105.0)}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -50,7 +50,7 @@ def trim_curves(spec, out):
                 code, case_vdd, case_temp = case.stem.split("_")[1:4]
                 if float(case_vdd.replace("p", ".")) != vdd or float(case_temp.replace("m", "-").replace("p", ".")) != temp:
                     continue
-                window = post.FAST_SETTLED if int(code) in (255,) else post.SETTLED
+                window = trimsearch.Case(int(code), vdd, temp).window
                 points.append((int(code), post.settled_case(folder / part, case.stem, vdd, vddd, [], window)))
         codes = range(256)
         axes.plot(codes, [fit.frequency(parameters, code, vdd, temp) / 1e6 for code in codes], color=COLOURS[corner],

@@ -12,7 +12,6 @@ from . import fit, measure, post
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-TARGET_HZ = 2.2e6
 TEMPS = (-40.0, 27.0, 105.0)
 VDD_RANGE = (2.1, 2.5)
 
@@ -191,8 +190,8 @@ def run(folder, environ):
                     for judged in CHECK_CODES]
 
     yield "trim_found", code
-    yield "search_error_pct", measure.error_pct(model_hz, TARGET_HZ)
-    yield "calibrated_error_pct", measure.error_pct(transistor[code], TARGET_HZ)
+    yield "search_error_pct", measure.error_pct(model_hz, post.TARGET_HZ)
+    yield "calibrated_error_pct", measure.error_pct(transistor[code], post.TARGET_HZ)
     yield "model_error_pct", max(model_errors)
     for judged, error in zip(CHECK_CODES, model_errors):
         yield f"model_error_{judged}_pct", error
