@@ -14,8 +14,9 @@
 .options method=gear reltol=1e-4
 
 * CASE TIMING
-* ramp: VDD rise time. dip: start of a 30 us brown-out to dip_level. EN rises at en_on, falls at en_off
-* and rises again at en_back. Unused events lie beyond the end of the run.
+* ramp: VDD rise time. dip: start of a 30 us brown-out to dip_level, with VDD back 32 us after dip.
+* EN rises at en_on, falls at en_off and rises again at en_back. Unused events lie beyond the end of
+* the run.
 .param ramp=10u dip=1 dip_level=0.6 en_on=0.1u en_off=1 en_back=2
 
 * SUPPLIES AND CONTROLS
@@ -67,19 +68,28 @@ rusage time
 wrdata refstart_enable.txt v(vdd) v(en) i(vref)
 
 alterparam en_on=0.1u
+alterparam en_off=20u
+alterparam en_back=40u
+reset
+echo case reenable
+tran 20n 65u 0 0.1u uic
+rusage time
+wrdata refstart_reenable.txt v(vdd) v(en) i(vref)
+
+* EN is held high through both brown-outs, because an EN restart would hide a reference that stays off.
+alterparam en_off=1
+alterparam en_back=2
 alterparam dip=40u
-alterparam en_off=100u
-alterparam en_back=120u
 reset
 echo case brownout06
-tran 20n 160u 0 0.1u uic
+tran 20n 97u 0 0.1u uic
 rusage time
 wrdata refstart_brownout06.txt v(vdd) v(en) i(vref)
 
 alterparam dip_level=1.2
 reset
 echo case brownout12
-tran 20n 160u 0 0.1u uic
+tran 20n 97u 0 0.1u uic
 rusage time
 wrdata refstart_brownout12.txt v(vdd) v(en) i(vref)
 

@@ -39,8 +39,12 @@ TEMP_TOLERANCE = 0.01  # C
 LEVEL_LOW, LEVEL_HIGH = 0.1, 0.9  # of VDDD
 
 # Reference start-up cases: the moment from which each settles, in seconds
-REFSTART_CASES = {"ramp10": 10e-6, "ramp1m": 1e-3, "enable": 100e-6, "brownout06": 120e-6, "brownout12": 120e-6}
+REFSTART_CASES = {"ramp10": 10e-6, "ramp1m": 1e-3, "enable": 100e-6, "reenable": 40e-6,
+                  "brownout06": 72e-6, "brownout12": 72e-6}
+REFSTART_EN_CYCLE = "reenable"  # the only case in which EN falls
 REFSTART_BAND = 0.05
+REFSTART_TAIL = 25e-6  # run after each moment: the 20 us limit and a margin
+REFSTART_EN_DELAY = 0.1e-6  # EN edge of 5 ns through the kit buffer
 
 
 # CASE CHECKS
@@ -249,6 +253,25 @@ def running_current(folder):
     return float(found[-1]) * 1e-6
 
 
+def check_refstart_case(data, case, moment, corner):
+    """A case must run long enough after its moment, hold VDD from then on, and move EN only as it says."""
+    if data["time"][-1] < moment + REFSTART_TAIL * (1 - 1e-3):
+        raise measure.MeasureError(f"{case}: the run ends {(data['time'][-1] - moment) * 1e6:.3g} us after its moment, {REFSTART_TAIL * 1e6:g} us are needed")
+    away = [at for at, value in zip(data["time"], data["vdd"]) if at >= moment and abs(value - corner.vdd) > SUPPLY_TOLERANCE]
+    if away:
+        raise measure.MeasureError(f"{case}: VDD is off the corner's {corner.vdd:g} V at {away[0] * 1e6:.4g} us, after the case's moment")
+
+    level = corner.vddd / 2
+    falls = measure.crossings(data["time"], data["en"], level, "fall")
+    rises = measure.crossings(data["time"], data["en"], level, "rise")
+    if len(falls) != (1 if case == REFSTART_EN_CYCLE else 0):
+        raise measure.MeasureError(f"{case}: EN falls {len(falls)} times")
+    if data["en"][-1] < level or not rises:
+        raise measure.MeasureError(f"{case}: EN is low at the end of the run")
+    if rises[-1] > moment + REFSTART_EN_DELAY:
+        raise measure.MeasureError(f"{case}: EN rises at {rises[-1] * 1e6:.4g} us, after the case's moment")
+
+
 def refstart(folder, corner):
     running = running_current(folder)
     if running < 0.1e-6:
@@ -258,8 +281,7 @@ def refstart(folder, corner):
     worst = 0.0
     for case, moment in REFSTART_CASES.items():
         data = measure.read_wrdata(folder / f"refstart_{case}.txt", REFSTART_COLUMNS)
-        if abs(data["vdd"][-1] - corner.vdd) > SUPPLY_TOLERANCE:
-            raise measure.MeasureError(f"{case}: VDD ends at {data['vdd'][-1]:.4g} V, the corner is {corner.vdd:g} V")
+        check_refstart_case(data, case, moment, corner)
         settle = refstart_settling(data["time"], data["iref"], running, moment)
         if settle is None:
             raise measure.MeasureError(f"{case}: the reference current never settles in the 5 % band about {running * 1e6:.3g} uA")

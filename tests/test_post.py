@@ -216,18 +216,36 @@ def test_current_without_a_bracket_gives_no_figure(tmp_path):
 
 # REFERENCE START-UP
 
-def write_refstart(folder, running=0.5e-6, slow=None, never=None):
-    """Each case settles from its event as 1 - exp(-t / 2 us): 5.99 us to the 5 % band."""
+def refstart_controls(case, at, restart=None):
+    """VDD and EN of a case on the deck's timing, with steps for edges."""
+    vdd = 2.3 * min(at / (1e-3 if case == "ramp1m" else 10e-6), 1.0)
+    if case in ("brownout06", "brownout12") and 40e-6 <= at < 72e-6:
+        vdd = 0.6 if case == "brownout06" else 1.2
+    off = {"reenable": (20e-6, 40e-6), restart: (80e-6, 90e-6)}.get(case)
+    low = at < (100e-6 if case == "enable" else 0.1e-6) or (off and off[0] <= at < off[1])
+    return vdd, 0.0 if low else 1.2
+
+
+def write_refstart(folder, running=0.5e-6, slow=None, never=None, dead=None, restart=None, tail=40e-6):
+    """Each case settles from its event as 1 - exp(-t / 2 us): 5.99 us to the 5 % band.
+
+    dead runs until its dip at 40 us and stays off. restart stays off after its dip until EN,
+    cycled from 80 to 90 us, starts it again.
+    """
     write_log(folder, {case: 27 for case in post.REFSTART_CASES}, extra=f"running_ua = {running * 1e6:g}\n")
     for case, moment in post.REFSTART_CASES.items():
         tau = 4e-6 if case == slow else 2e-6
+        begin = 90e-6 if case == restart else moment
         rows = []
         for k in range(2001):
-            at = (moment + 40e-6) * k / 2000
-            value = 0.0 if at < moment else running * (1 - math.exp(-(at - moment) / tau))
+            at = (moment + tail) * k / 2000
+            value = 0.0 if at < begin else running * (1 - math.exp(-(at - begin) / tau))
             if case == never:
                 value = 0.0
-            rows.append(f"{at:.9e} 2.3 {at:.9e} 1.2 {at:.9e} {value:.6e}")
+            if case == dead:
+                value = running if at < 40e-6 else 0.0
+            vdd, en = refstart_controls(case, at, restart)
+            rows.append(f"{at:.9e} {vdd:g} {at:.9e} {en:g} {at:.9e} {value:.6e}")
         (folder / f"refstart_{case}.txt").write_text("\n".join(rows) + "\n")
 
 
@@ -236,9 +254,11 @@ def test_refstart_settling_is_known(tmp_path):
     found = dict(post.refstart(tmp_path, corner()))
     assert found["settle_ramp10_us"] == pytest.approx(2 * math.log(20), rel=0.01)
     assert found["settle_us"] == pytest.approx(2 * math.log(20), rel=0.01)
+    for case in ("enable", "reenable", "brownout06", "brownout12"):
+        assert found[f"settle_{case}_us"] == pytest.approx(2 * math.log(20), rel=0.01)
 
 
-@pytest.mark.parametrize("slow", ["ramp10", "brownout12"])
+@pytest.mark.parametrize("slow", ["ramp10", "reenable", "brownout12"])
 def test_refstart_takes_the_slowest_case(tmp_path, slow):
     write_refstart(tmp_path, slow=slow)
     assert dict(post.refstart(tmp_path, corner()))["settle_us"] == pytest.approx(4 * math.log(20), rel=0.01)
@@ -247,6 +267,25 @@ def test_refstart_takes_the_slowest_case(tmp_path, slow):
 def test_refstart_that_never_starts_fails(tmp_path):
     write_refstart(tmp_path, never="enable")
     with pytest.raises(measure.MeasureError, match="never settles"):
+        dict(post.refstart(tmp_path, corner()))
+
+
+@pytest.mark.parametrize("dead", ["brownout06", "brownout12"])
+def test_refstart_that_stays_off_after_a_dip_fails(tmp_path, dead):
+    write_refstart(tmp_path, dead=dead)
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        dict(post.refstart(tmp_path, corner()))
+
+
+def test_refstart_brownout_restarted_by_en_fails(tmp_path):
+    write_refstart(tmp_path, restart="brownout06")
+    with pytest.raises(measure.MeasureError, match="EN falls"):
+        dict(post.refstart(tmp_path, corner()))
+
+
+def test_refstart_ending_before_its_margin_fails(tmp_path):
+    write_refstart(tmp_path, tail=20e-6)
+    with pytest.raises(measure.MeasureError, match="run ends"):
         dict(post.refstart(tmp_path, corner()))
 
 
