@@ -1,5 +1,5 @@
 """Reduce an extracted netlist for simulation: parallel MOS fingers merged, dummies dropped,
-coupling capacitors grounded.
+capacitors summed per pair of nets.
 
 Magic writes every finger of a multi-finger device as a device of its own, and every dummy unit
 too. The core then holds several times the devices of its schematic, and the transient benches,
@@ -8,16 +8,19 @@ model and length are merged into one device of the summed width, with ng countin
 and the junction areas and perimeters summed on each net. Devices whose terminals all sit on one
 net carry no current and are dropped.
 
-A capacitor between two nets other than ground becomes one of the same value from each net to
-ground. With the coupling capacitors in place, trapezoidal runs stopped at random with a time
-step too small, after the nodes of the kit buffers that drive the core rang from step to step.
-Grounding them passed the failing decks that were tried, though not every later run.
+Magic makes the body of every rsil and rppd resistor a node of its own, which the netlist writes
+with its capacitors and a 1e15 ohm resistor to ground but joins to no device. Given Magic's
+.ext file and its own netlist, each body's coupling to other nets is split between the two ends
+of its resistor, half to each, as in a pi model of the line. Its capacitance to the substrate is
+dropped, because the kit's r3_cmc model of rsil and rppd carries that capacitance to its bulk
+terminal (VSS) already.
 
-The capacitors to ground of each net are then summed into one, since ngspice loads each
-capacitor at every iteration and Magic writes several thousand. Nets that no device, port or
-resistor between signal nets touches (metal left apart, such as the heads of dropped dummies,
-held by Magic's 1e15 ohm resistor to ground) are dropped with their capacitors and resistors,
-because nothing else can see their charge. Every other line is kept.
+Capacitors are then summed per pair of nets and written once at the end of their subcircuit,
+since ngspice loads each capacitor at every iteration and Magic writes several thousand. A
+coupling capacitor stays between its two nets, so a mirror gate's capacitance to VDD still moves
+with VDD. Nets that no device, port or resistor between signal nets touches are dropped with
+their resistors, and their capacitance to a live net is taken to ground on that net. Every other
+line is kept.
 """
 
 import re
@@ -106,9 +109,8 @@ def is_end(line):
 
 
 def lumped(lines):
-    """Every capacitor as capacitance to ground, summed per net and written once at the end of its
-    subcircuit; a capacitor between two nets counts on both. Nets that nothing but capacitors and
-    resistors to ground touches are dropped with them."""
+    """Every capacitor summed per pair of nets and written once at the end of its subcircuit.
+    Nets that nothing but capacitors and resistors to ground touches are dropped with them."""
     blocks, block = [], []
     for line in lines:
         block.append(line)
@@ -136,22 +138,107 @@ def lumped_block(lines):
         elif not (words[0][:1] in "Rr" and any(is_ground(net) for net in nets)):
             touched.update(nets)
 
+    def live(net):
+        return net in touched and not is_ground(net)
+
     sums, dropped = {}, set()
     for index, words, nets in elements:
         if words[0][:1] in "Cc":
-            ground = next((net for net in nets if is_ground(net)), "VSS")
-            for net in dict.fromkeys(nets) if nets[0] != nets[1] else ():
-                if net in touched and not is_ground(net):
-                    sums[net, ground] = sums.get((net, ground), 0.0) + number(words[3])
             dropped.add(index)
-        elif words[0][:1] in "Rr" and not any(net in touched and not is_ground(net) for net in nets):
+            ends = [net for net in nets if live(net)]
+            if len(ends) == 1:
+                ends.append(next((net for net in nets if is_ground(net)), "VSS"))
+            if len(ends) == 2 and ends[0] != ends[1]:
+                pair = frozenset(ends)
+                if pair not in sums:
+                    sums[pair] = [tuple(ends), 0.0]
+                sums[pair][1] += number(words[3])
+        elif words[0][:1] in "Rr" and not any(live(net) for net in nets):
             dropped.add(index)
 
-    capacitors = [f"Cg{index} {net} {ground} {value:.6g}" for index, ((net, ground), value) in enumerate(sums.items())]
+    capacitors = [f"Cw{index} {first} {second} {value:.6g}"
+                  for index, ((first, second), value) in enumerate(sums.values())]
     kept = [line for index, line in enumerate(lines) if index not in dropped]
     if kept and is_end(kept[-1]):
         return kept[:-1] + capacitors + kept[-1:]
     return kept + capacitors
+
+
+# RESISTOR BODIES
+
+EXT_RESISTOR = re.compile(r'^device\s+rsubckt\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s.*?"[^"]*"\s+"([^"]+)"\s+0\s+0\s+'
+                          r'"([^"]+)"\s+\S+\s+\S+\s+"([^"]+)"\s+\S+\s+\S+\s*$')
+
+
+def magic_scale(ext_lines):
+    """Microns per .ext unit, from its `scale rscale cscale lscale` line (lscale in centimicrons)."""
+    for line in ext_lines:
+        words = line.split()
+        if words and words[0] == "scale":
+            return float(words[3]) / 100
+    raise ReduceError("the .ext file has no scale line")
+
+
+def body_name(x, y, scale):
+    """The netlist's name of a node that Magic calls a_X_Y#."""
+    return "net_" + "_".join(f"{value * scale:.6g}".replace(".", "_") for value in (x, y))
+
+
+def resistor_bodies(ext_lines, magic_lines, lines):
+    """{body net: (end, end)} in the names of `lines`, the netlist written from Magic's own
+    `magic_lines`, whose devices carry the same X names."""
+    renamed = {}
+    ours = {words[0]: words for words in map(str.split, lines) if words and words[0][:1] in "Xx"}
+    for words in map(str.split, magic_lines):
+        if not words or words[0][:1] not in "Xx":
+            continue
+        if words[0] not in ours:
+            raise ReduceError(f"{words[0]} of Magic's netlist is missing")
+        for magic, own in zip(terminals(words), terminals(ours[words[0]])):
+            if renamed.setdefault(magic, own) != own:
+                raise ReduceError(f"Magic's net {magic} stands for both {renamed[magic]} and {own}")
+    scale = magic_scale(ext_lines)
+    bodies = {}
+    for line in ext_lines:
+        if not line.startswith("device rsubckt"):
+            continue
+        found = EXT_RESISTOR.match(line.strip())
+        if not found:
+            raise ReduceError(f"resistor not read: {line.strip()}")
+        _, x, y, body, first, second = found.groups()
+        if body != f"a_{x}_{y}#":
+            raise ReduceError(f"resistor at {x} {y} has body {body}")
+        ends = []
+        for end in (first, second):
+            if end not in renamed:
+                raise ReduceError(f"resistor end {end} is on no device of Magic's netlist")
+            ends.append(renamed[end])
+        bodies[body_name(int(x), int(y), scale)] = tuple(ends)
+    return bodies
+
+
+def spread_bodies(lines, bodies):
+    """Every coupling capacitor on a resistor body moved to the ends of its resistor, and the
+    bodies' own resistors to ground dropped. A body's capacitance to ground is dropped, because
+    the kit's resistor model carries it to its bulk terminal already. A 1e15 ohm node that is no
+    body is left for the reduction to judge."""
+    spread = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][:1] not in "CcRr" or not any(net in bodies for net in words[1:3]):
+            spread.append(line)
+            continue
+        if words[0][:1] in "Rr":
+            continue
+        if len(words) != 4:
+            raise ReduceError(f"a capacitor with parameters is not read: {line}")
+        if any(is_ground(net) for net in words[1:3]):
+            continue
+        sides = [bodies.get(net, (net,)) for net in words[1:3]]
+        share = number(words[3]) / (len(sides[0]) * len(sides[1]))
+        for index, (first, second) in enumerate((a, b) for a in sides[0] for b in sides[1]):
+            spread.append(f"{words[0]}b{index} {first} {second} {share:.6g}")
+    return spread
 
 
 def device_line(group):
@@ -167,12 +254,16 @@ def device_line(group):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m siltagclock.reduce EXTRACTED REDUCED", file=sys.stderr)
+    if len(argv) not in (2, 4):
+        print("usage: python3 -m siltagclock.reduce EXTRACTED REDUCED [MAGIC.ext MAGIC.spice]", file=sys.stderr)
         return 2
-    source, target = map(Path, argv)
+    source, target = map(Path, argv[:2])
     try:
-        lines, (merged, dropped) = reduce(source.read_text().splitlines())
+        lines = source.read_text().splitlines()
+        if len(argv) == 4:
+            ext, magic = (Path(name).read_text().splitlines() for name in argv[2:])
+            lines = spread_bodies(lines, resistor_bodies(ext, magic, lines))
+        lines, (merged, dropped) = reduce(lines)
     except (OSError, ReduceError, KeyError, ValueError) as error:
         print(f"reduce: {source}: {error}", file=sys.stderr)
         return 1

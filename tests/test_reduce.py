@@ -42,7 +42,7 @@ def test_dummies_are_dropped_and_capacitors_kept():
         "X2 A B VSS rppd l=8.1u w=1u b=0",
     ])
     assert dropped == 2 and found == ["X2 A B VSS rppd l=8.1u w=1u b=0"]
-    assert "Cg0 A VSS 2e-15" in lines
+    assert "Cw0 A VSS 2e-15" in lines
 
 
 def test_garbled_parameters_fail():
@@ -55,46 +55,48 @@ def test_continuation_lines_fail():
         reduced(["X0 A G B VSS sg13_lv_nmos w=1u", "+ l=0.13u"])
 
 
-def ground_caps(lines):
-    """Capacitance to ground of each net, from the lumped lines."""
+def capacitors(lines):
+    """The capacitance of each pair of nets, from the reduced lines; each pair written once."""
     found = {}
     for line in lines:
         words = line.split()
         if words and words[0][:1] == "C":
-            assert words[2] in ("VSS", "0"), line
-            assert words[1] not in found, f"two capacitors on {words[1]}"
-            found[words[1]] = reduce.number(words[3])
+            pair = frozenset(words[1:3])
+            assert pair not in found, f"two capacitors on {sorted(pair)}"
+            found[pair] = reduce.number(words[3])
     return found
 
 
-def test_coupling_capacitors_are_grounded_on_both_sides():
-    _, _, lines = reduced(["Cw1 A B 3e-15", "Cw2 B VSS 1e-15", "X0 A G B VSS sg13_lv_nmos w=1u l=0.13u"])
-    caps = ground_caps(lines)
-    assert caps["A"] == pytest.approx(5e-15)  # 2 fF of the header and 3 fF of the coupling
-    assert caps["B"] == pytest.approx(4e-15)
-    assert not any(line.startswith("Cw") for line in lines)
+def pair(first, second):
+    return frozenset((first, second))
 
 
-def test_capacitors_of_a_net_are_summed_whichever_side_is_ground():
+def test_a_coupling_to_vdd_stays_on_vdd_and_one_between_signals_stays_between_them():
+    _, _, lines = reduced(["Cw1 A VDD 3e-15", "Cw2 A B 0.5f", "Cw3 B VSS 1e-15",
+                           "X0 A G B VDD sg13_lv_pmos w=1u l=0.13u"])
+    assert capacitors(lines) == pytest.approx({pair("A", "VSS"): 2e-15, pair("A", "VDD"): 3e-15,
+                                               pair("A", "B"): 0.5e-15, pair("B", "VSS"): 1e-15})
+
+
+def test_capacitors_of_a_pair_are_summed_whichever_way_round():
     _, _, lines = reduced(["Cw1 VSS G 1e-15", "Cw2 G VSS 0.5f", "Cw3 B 0 7e-15", "Cw4 B VSS 1e-15",
-                           "X0 A G B VSS sg13_lv_nmos w=1u l=0.13u"])
-    assert ground_caps(line for line in lines if " 0 " not in line) == pytest.approx(
-        {"A": 2e-15, "G": 1.5e-15, "B": 1e-15})
-    assert [line for line in lines if line.startswith("Cg") and " 0 " in line] == ["Cg2 B 0 7e-15"]
+                           "Cw5 A B 1e-15", "Cw6 B A 2e-15", "X0 A G B VSS sg13_lv_nmos w=1u l=0.13u"])
+    assert capacitors(lines) == pytest.approx({pair("A", "VSS"): 2e-15, pair("G", "VSS"): 1.5e-15,
+                                               pair("B", "0"): 7e-15, pair("B", "VSS"): 1e-15,
+                                               pair("A", "B"): 3e-15})
     assert lines[-1] == ".ends cell"
 
 
-def test_floating_metal_is_dropped_and_its_coupling_kept_on_the_other_net():
+def test_floating_metal_is_dropped_and_its_coupling_grounded_on_the_live_net():
     _, _, lines = reduced(["Cw1 FLOAT A 3e-15", "Cw2 VSS FLOAT 1e-15", "Rfloat0 FLOAT 0 1e15",
                            "Cw3 B VSS 1e-15", "X0 A B VSS rppd l=8.1u w=1u b=0"])
     assert not any("FLOAT" in line for line in lines)
-    caps = ground_caps(lines)
-    assert caps == pytest.approx({"A": 5e-15, "B": 1e-15})
+    assert capacitors(lines) == pytest.approx({pair("A", "VSS"): 5e-15, pair("B", "VSS"): 1e-15})
 
 
 def test_a_net_joined_by_a_resistor_between_signals_stays():
     _, _, lines = reduced(["R1 A N 1k", "Cw1 N VSS 1e-15"])
-    assert ground_caps(lines)["N"] == pytest.approx(1e-15)
+    assert capacitors(lines)[pair("N", "VSS")] == pytest.approx(1e-15)
     assert "R1 A N 1k" in lines
 
 
@@ -106,15 +108,60 @@ def test_garbled_capacitor_fails():
 def test_each_subcircuit_gets_its_own_capacitors():
     lines, _ = reduce.reduce([".subckt one A VSS", "Cw0 A VSS 1e-15", ".ends one",
                               ".subckt two A VSS", "Cw0 A VSS 3e-15", ".ends two"])
-    assert lines == [".subckt one A VSS", "Cg0 A VSS 1e-15", ".ends one",
-                     ".subckt two A VSS", "Cg0 A VSS 3e-15", ".ends two"]
+    assert lines == [".subckt one A VSS", "Cw0 A VSS 1e-15", ".ends one",
+                     ".subckt two A VSS", "Cw0 A VSS 3e-15", ".ends two"]
 
 
 def test_capacitors_outside_a_subcircuit_are_kept():
     lines, _ = reduce.reduce(["X0 A G B VSS sg13_lv_nmos w=1u l=0.13u", "Cw0 A VSS 1e-15", "Cw1 A VSS 2e-15"])
-    assert ground_caps(lines) == pytest.approx({"A": 3e-15})
+    assert capacitors(lines) == pytest.approx({pair("A", "VSS"): 3e-15})
 
 
 def test_capacitor_with_parameters_fails():
     with pytest.raises(reduce.ReduceError):
         reduced(["Cw1 A VSS 1e-15 m=2"])
+
+
+# RESISTOR BODIES
+
+EXT = ["tech ihp-sg13g2", "scale 1000 1 0.5",
+       'device rsubckt rppd 200 400 201 401 w=200 l=1620 "sub" "a_200_400#" 0 0 "a_100_100#" 400 17200,572 "rt#" 400 17200,572',
+       'device rsubckt rppd 600 400 601 401 w=200 l=1620 "sub" "a_600_400#" 0 0 "sub" 400 17200,572 "sub" 0 0',
+       'device msubckt sg13_lv_nmos 900 100 901 101 l=26 w=130 "sub" "gate#" 52 0 "a_100_100#" 130 4940,206 "sub" 130 4940,206']
+MAGIC = ["X0 a_100_100# rt# sub rppd l=8.1u w=1u", "X1 sub sub sub rppd l=8.1u w=1u",
+         "X2 a_100_100# gate# sub sub sg13_lv_nmos w=0.65u l=0.13u"]
+OURS = [".subckt cell RT G VSS",
+        "X0 net_0_5_0_5 RT VSS rppd l=8.1u w=1u b=0", "X1 VSS VSS VSS rppd l=8.1u w=1u b=0",
+        "X2 net_0_5_0_5 G VSS VSS sg13_lv_nmos w=0.65u l=0.13u",
+        "C0 net_1_2 VSS 4e-15", "C1 net_1_2 G 2e-15", "C2 net_1_2 net_3_2 1e-15", "C3 net_3_2 G 3e-15",
+        "Rfloat0 net_1_2 0 1e15", "Rfloat1 net_3_2 0 1e15", ".ends cell"]
+
+
+def test_body_names_and_ends_follow_magic():
+    bodies = reduce.resistor_bodies(EXT, MAGIC, OURS)
+    assert bodies == {"net_1_2": ("net_0_5_0_5", "RT"), "net_3_2": ("VSS", "VSS")}
+
+
+def test_body_coupling_goes_half_to_each_end_and_its_substrate_capacitance_is_dropped():
+    lines, _ = reduce.reduce(reduce.spread_bodies(OURS, reduce.resistor_bodies(EXT, MAGIC, OURS)))
+    assert not any("net_1_2" in line or "net_3_2" in line or "Rfloat" in line for line in lines)
+    # C0 (body to VSS) is the kit model's own; the body-to-body C2 lands between the two
+    # resistors' ends, which for the dummy are VSS.
+    assert capacitors(lines) == pytest.approx({
+        pair("net_0_5_0_5", "VSS"): 0.5e-15, pair("RT", "VSS"): 0.5e-15,
+        pair("net_0_5_0_5", "G"): 1e-15, pair("RT", "G"): 1e-15, pair("G", "VSS"): 3e-15})
+
+
+def test_resistor_end_on_no_device_fails():
+    with pytest.raises(reduce.ReduceError, match="on no device"):
+        reduce.resistor_bodies(EXT, MAGIC[1:], OURS)
+
+
+def test_garbled_ext_resistor_fails():
+    with pytest.raises(reduce.ReduceError, match="not read"):
+        reduce.resistor_bodies(EXT[:2] + ['device rsubckt rppd 200 400 201 401 w=200 "sub"'], MAGIC, OURS)
+
+
+def test_ext_without_scale_fails():
+    with pytest.raises(reduce.ReduceError, match="scale"):
+        reduce.resistor_bodies(EXT[2:], MAGIC, OURS)
