@@ -4,7 +4,7 @@ CORE := signoff/core.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: setup tables characterise cosim layout loop test crossings mismatch clean
+.PHONY: setup tables characterise cosim layout loop loop-timing test crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,20 +27,36 @@ $(BUILD)/cosim/loop.vvp: benches/loop_top.sv rtl/tagclock_cal.sv
 	iverilog -g2012 -o $@ $^
 
 # DRAWN CORE
-# Magic's netlist of the core is reduced (fingers merged, dummies dropped, coupling grounded, capacitors
-# summed per net, floating metal dropped) for the benches.
+# Magic's netlist of the core is reduced (fingers merged, dummies dropped, resistor bodies' capacitance
+# on their ends, capacitors summed per pair of nets with their coupling kept) for the benches.
 layout: $(BUILD)/extracted/core_reduced.spice
 
 $(BUILD)/gds/core.gds: layout/*.py
 	$(PYTHON) layout/core.py $@
 
+# Magic's own .ext and netlist name the body of each resistor, whose capacitance goes to its ends.
+MAGIC := $(BUILD)/signoff/core_extract.extract.core/cells/core
+
 $(BUILD)/extracted/core_reduced.spice: $(BUILD)/gds/core.gds layout/extract.toml cells/core.spice cells/ref.spice cells/rstring.spice cells/ring.spice siltagclock/reduce.py
 	signoff extract layout/extract.toml core
-	$(PYTHON) -m siltagclock.reduce $(BUILD)/extracted/core.spice $@
+	$(PYTHON) -m siltagclock.reduce $(BUILD)/extracted/core.spice $@ $(MAGIC)/flat.ext $(MAGIC)/flat.spice
 
 # MAIN JOB: CALIBRATION LOOP AT TYPICAL
 loop: setup cosim layout
 	signoff sim $(CONFIG) loop --corner tt
+
+# LOOP TIMING, OUTSIDE CI
+# The loop at tt in three decks that differ from the main job in timing alone, recorded in
+# doc/failures.rst.
+LOOP_TIMING := rstn_21us:rstn_at=21e-6 cal_43us:cal_at=43e-6 high_at_vddd:high_share=1
+
+loop-timing: setup cosim layout
+	mkdir -p $(BUILD)/loop-timing
+	pids=""; for case in $(LOOP_TIMING); do \
+	  signoff sim --out $(BUILD)/loop-timing/$${case%%:*} $(CONFIG) loop --corner tt --at $${case#*:} \
+	    > $(BUILD)/loop-timing/$${case%%:*}.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -H "error_pct\|trim_final\|analysis_s\|rror" $(BUILD)/loop-timing/*.log; exit $$status
 
 # TESTS AND SIGN-OFF
 # The drawn core's configuration runs beside the long one on one of the eight cores, so that no
