@@ -17,6 +17,14 @@ XMP2A FEEDP INN VDDD VDDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p p
 XMP1 LATCHN LATCHP FEEDN VDDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP2 LATCHP LATCHN FEEDP VDDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* LATCH KEEPERS
+* Opposite ring taps are both low for a few stage delays once in each period, so neither input
+* NMOS holds the low side of the latch. Each keeper holds it from the other side, and the
+* falling side can no longer kick it below VSS through the load's gate. N 73 A/m at 1.2 V and
+* L 2u: 11 uA, off once the other side has fallen.
+XMN6 LATCHN LATCHP VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN7 LATCHP LATCHN VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * ENABLE GATE
 * L 0.5u keeps the crowbar on the 6 to 11 ns latch edges near 1.4 uA (P 4.6 A/m at Vsg 0.6 V)
 XMN3 GATED LATCHP STACK VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -29,5 +37,5 @@ XMP4 GATED EN VDDD VDDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1
 XMN5 CLK GATED VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP5 CLK GATED VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-xwires INP INN LATCHP LATCHN GATED CLK VSS restorer_wires
+xwires INP INN LATCHP LATCHN GATED CLK FEEDN FEEDP STACK VSS restorer_wires
 .ends
