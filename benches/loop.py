@@ -8,11 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from siltagclock import measure, post  # noqa: E402
 
-TARGET_HZ = 2.2e6
 TRIM_BITS = [f"trim{bit}" for bit in range(7, -1, -1)]
-
-# CAL timing of the deck, in seconds
-FIRST_PULSE = (42e-6, 158e-6)
 
 # Settling after the first decision is judged against the second half of the next pulse.
 # Single periods scatter by up to 0.14 % from time-step noise, so each sample spans four.
@@ -42,18 +38,30 @@ def first_change(logic, level, after):
     raise measure.MeasureError(f"TRIM never changes after {after * 1e6:g} us")
 
 
+def pulse(time, cal, level):
+    """Rise and fall of the first CAL pulse, as the deck drove it."""
+    rises = measure.crossings(time, cal, level, "rise")
+    if not rises:
+        raise measure.MeasureError("CAL never rises")
+    falls = measure.crossings(time, cal, level, "fall", start=rises[0])
+    if not falls:
+        raise measure.MeasureError("the first CAL pulse never ends")
+    return rises[0], falls[0]
+
+
 def figures(folder):
-    clock = measure.read_wrdata(folder / "loop_clk.txt", ["clk", "vddd"])
+    clock = measure.read_wrdata(folder / "loop_clk.txt", ["clk", "vddd", "cal"])
     logic = measure.read_wrdata(folder / "loop_logic.txt", ["done", *TRIM_BITS])
     time, clk = clock["time"], clock["clk"]
 
     # CLK swings rail to rail on VDDD, so its mid level serves the logic signals too.
     level = (max(clk) + min(clk)) / 2
 
-    start = measure.frequency(time, clk, level, *FIRST_PULSE)
+    first_pulse = pulse(time, clock["cal"], level)
+    start = measure.frequency(time, clk, level, *first_pulse)
     yield "f_start_mhz", start / 1e6
 
-    decision = first_change(logic, level, FIRST_PULSE[1])
+    decision = first_change(logic, level, first_pulse[1])
     reference = measure.frequency(time, clk, level, decision + SETTLE_REFERENCE[0], decision + SETTLE_REFERENCE[1])
     track = measure.frequency_track(time, clk, level, decision, decision + SETTLE_REFERENCE[1], periods=SETTLE_PERIODS)
     settle = measure.settling_time([end for end, _ in track], [value for _, value in track], reference, SETTLE_TOLERANCE, decision)
@@ -72,7 +80,7 @@ def figures(folder):
     low, high, rise, fall = post.clk_levels(clock, window, "loop")
     yield "trim_final", code_at(logic, len(logic["time"]) - 1, level)
     yield "f_final_mhz", final / 1e6
-    yield "error_pct", measure.error_pct(final, TARGET_HZ)
+    yield "error_pct", measure.error_pct(final, post.TARGET_HZ)
     yield "done_us", done[0] * 1e6
     yield "clk_low_pct", low * 100
     yield "clk_high_pct", high * 100

@@ -7,8 +7,12 @@
 .include $ROOT/cells/osc.spice
 
 .param vdd=2.3 vddd=1.2
-* logic high 0.1 % below VDDD, as in benches/fixture.spice
-.param vhigh={0.999*vddd}
+* BENCH TIMING
+* EN rises at en_at, RSTN at rstn_at, and eight 116 us CAL pulses (50 % points) follow every 126 us
+* from cal_at. The 10 us gaps are the shortest that the datasheet allows. The logic high sits
+* high_share of VDDD (0.1 % below it, as in benches/fixture.spice). make loop-timing moves these.
+.param en_at=2u rstn_at=20u cal_at=42u high_share=0.999
+.param vhigh={high_share*vddd}
 * ngspice drops trtol to 1 once XSPICE devices are present, which doubles the time points.
 * xtrtol=7 keeps the trtol of the other benches, so their frequencies compare.
 .options method=trap reltol=1e-4 xtrtol=7
@@ -18,19 +22,17 @@ vvdd vdd 0 pwl(0 0 1u {vdd})
 vvddd vddd 0 pwl(0 0 1u {vddd})
 
 * BENCH CONTROLS
-* EN at 2 us, RSTN at 20 us, then eight 116 us CAL pulses (50 % points) every 126 us from 42 us.
-* The 10 us gaps are the shortest that the datasheet allows.
-ven en_src 0 pwl(0 0 2u 0 2.005u {vhigh})
-vrstn rstn_src 0 pwl(0 0 20u 0 20.005u {vhigh})
+ven en_src 0 pwl(0 0 {en_at} 0 {en_at+5n} {vhigh})
+vrstn rstn_src 0 pwl(0 0 {rstn_at} 0 {rstn_at+5n} {vhigh})
 vcal cal_src 0 pwl(0 0
-+ 42u 0 42.005u {vhigh} 158u {vhigh} 158.005u 0
-+ 168u 0 168.005u {vhigh} 284u {vhigh} 284.005u 0
-+ 294u 0 294.005u {vhigh} 410u {vhigh} 410.005u 0
-+ 420u 0 420.005u {vhigh} 536u {vhigh} 536.005u 0
-+ 546u 0 546.005u {vhigh} 662u {vhigh} 662.005u 0
-+ 672u 0 672.005u {vhigh} 788u {vhigh} 788.005u 0
-+ 798u 0 798.005u {vhigh} 914u {vhigh} 914.005u 0
-+ 924u 0 924.005u {vhigh} 1040u {vhigh} 1040.005u 0)
++ {cal_at} 0 {cal_at+5n} {vhigh} {cal_at+116u} {vhigh} {cal_at+116u+5n} 0
++ {cal_at+126u} 0 {cal_at+126u+5n} {vhigh} {cal_at+242u} {vhigh} {cal_at+242u+5n} 0
++ {cal_at+252u} 0 {cal_at+252u+5n} {vhigh} {cal_at+368u} {vhigh} {cal_at+368u+5n} 0
++ {cal_at+378u} 0 {cal_at+378u+5n} {vhigh} {cal_at+494u} {vhigh} {cal_at+494u+5n} 0
++ {cal_at+504u} 0 {cal_at+504u+5n} {vhigh} {cal_at+620u} {vhigh} {cal_at+620u+5n} 0
++ {cal_at+630u} 0 {cal_at+630u+5n} {vhigh} {cal_at+746u} {vhigh} {cal_at+746u+5n} 0
++ {cal_at+756u} 0 {cal_at+756u+5n} {vhigh} {cal_at+872u} {vhigh} {cal_at+872u+5n} 0
++ {cal_at+882u} 0 {cal_at+882u+5n} {vhigh} {cal_at+998u} {vhigh} {cal_at+998u+5n} 0)
 * RSTN meets only the logic, so it reaches the bridge through its 1 kohm alone.
 ren en_src en_pad 1k
 rrstn rstn_src rstn 1k
@@ -77,10 +79,10 @@ xtrim0 trim0 trim0_q vddd 0 sg13g2_inv_1
 * d_cosim takes no delay here. With delay=200p, ngspice backed up a rejected step past an event
 * at ss_cold and the Icarus shim stopped with a time reversal.
 .control
-save v(clk) v(vddd) v(done_q) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(clk) v(vddd) v(cal) v(done_q) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 5n 1060u uic
 rusage time
-wrdata loop_clk.txt v(clk) v(vddd)
+wrdata loop_clk.txt v(clk) v(vddd) v(cal)
 linearize v(done_q) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 wrdata loop_logic.txt v(done_q) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
