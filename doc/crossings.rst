@@ -5,13 +5,13 @@ The locked corners pair slow MOS with cold, low supplies and wcs passives, and f
 high supplies and bcs passives. The specification's ranges also allow the pairings below, so
 each block's shortest bench was run once at each of them, outside CI, with ``make crossings``
 (``crossings/crossings.toml``, which takes the benches and cells of the sign-off configuration).
-Every figure here is from the extracted core with the rail and the restorer on their schematics,
-unless a row says schematic. The crossing runs were made before the reduction of the extracted
-netlist grounded its coupling capacitors (``doc/failures.rst``), with trapezoidal integration on
-30 us runs, measured over 18 to 30 us for the first two groups below and over 14 to 22 us for the
-last two, and were not run again. The trim and drift benches sweep temperature themselves, so one
-corner covers -40, 27 and 105 C. No row failed at any crossing, so no block was mended and no
-crossing became a row of the sign-off configuration.
+Every figure here is from the extracted core, with its coupling capacitors kept and the
+restorer with its latch keepers, and the rail and the restorer on their schematics, unless a row
+says schematic. The runs are ``make crossings`` and ``make mismatch`` on commit c25dff2, with
+trapezoidal integration, measured over 14 to 22 us (8 to 14 us for TRIM 255). The trim and drift
+benches sweep temperature themselves, so one corner covers -40, 27 and 105 C. No row failed at
+any crossing and every case ran through, so no block was mended and no crossing became a row of
+the sign-off configuration.
 
 Fast and hot at the low supplies
 --------------------------------
@@ -25,16 +25,16 @@ Corner ``ff_bcs_hot_low``: ff MOS, bcs passives, 105 C, VDD 2.1 V, VDDD 1.08 V.
      - Figure
      - Limit
    * - trim
-     - f(0) at most 1.350 MHz, f(255) at least 6.210 MHz
+     - f(0) at most 1.350 MHz, f(255) at least 6.211 MHz
      - 1.7 MHz max, 2.9 MHz min
    * - drift
-     - 1.61 % (2.367 MHz at -40 C to 2.307 MHz at 105 C)
+     - 1.62 % (2.367 MHz at -40 C to 2.307 MHz at 105 C)
      - 8 %
    * - pull
-     - 0.26 %
+     - 0.25 %
      - 3 %
    * - startup
-     - 0.040 %
+     - 0.026 %
      - 10 %
 
 Passives against transistors
@@ -53,12 +53,12 @@ the smallest IRING (``doc/temperature.rst``).
      - Drift at TRIM 128
    * - ff_wcs
      - 0.979 MHz
-     - 4.263 MHz (at 105 C)
+     - 4.264 MHz (at 105 C)
      - 1.14 % (1.677 to 1.644 MHz)
    * - ss_bcs
      - 1.418 MHz
      - 6.808 MHz (at 105 C)
-     - 0.61 % (2.422 to 2.442 MHz)
+     - 0.58 % (2.423 to 2.442 MHz)
 
 Skewed MOS at the low logic supply
 ----------------------------------
@@ -80,12 +80,12 @@ temperature (schematic ring and rail, ideal IRING and IRAIL of 0.5 uA).
      - 1.124 MHz
      - 5.234 MHz
      - 0.0 %, 100.1 %
-     - 1.40 ns, 1.21 ns
+     - 1.29 ns, 1.18 ns
    * - fs_low
      - 1.214 MHz
      - 5.369 MHz
-     - 0.0 %, 100.0 %
-     - 1.51 ns, 1.16 ns
+     - 0.0 %, 100.1 %
+     - 1.44 ns, 1.53 ns
 
 .. list-table::
    :header-rows: 1
@@ -123,20 +123,14 @@ Slow and cold at the high raw supply
 
 Corner ``ss_cold_2v5``: the ss_cold corner with VDD raised to 2.5 V, where the reference's
 cascodes were expected to leave saturation above about TRIM 230. The trim bench gives f(0) at most
-1.015 MHz and f(255) at least 4.441 MHz (6.179 MHz at -40 C, 4.441 MHz at 105 C), well inside
+1.015 MHz and f(255) at least 4.441 MHz (6.181 MHz at -40 C, 4.441 MHz at 105 C), well inside
 both trim rows. The VDD term at high codes belongs to the model's fit.
 
 Mismatch
 --------
 
 ``make mismatch`` runs the drift and pull benches under ten fixed-seed mismatch samples at tt
-(``crossings/mismatch.toml``). The figures below come from the run made before the coupling
-capacitors were grounded, with 22 us runs measured over 14 to 22 us. Two of the twenty stopped
-with a time step too small (drift sample 5, pull sample 7, see ``doc/failures.rst``) and were
-run again alone with gear integration. Drift sample 5 then gave 2.18 %. The rerun of pull sample
-7 stopped in its last supply case at 19.4 us, so that sample has no figure. The worst figures
-below are over the nine samples of each bench that ran through with trapezoidal integration. A
-second run on the grounded netlist was stopped unfinished to leave the cores to CI.
+(``crossings/mismatch.toml``). All twenty runs ran through.
 
 .. list-table::
    :header-rows: 1
@@ -147,10 +141,9 @@ second run on the grounded netlist was stopped unfinished to leave the cores to 
      - Limit
    * - drift at TRIM 128
      - 0.37 %
-     - 1.51 % (sample 9)
+     - 2.41 % (sample 4)
      - 8 %
    * - supply pull at TRIM 128
-     - 0.31 %
-     - 0.33 % (sample 4)
+     - 0.32 %
+     - 0.33 % (sample 10)
      - 3 %
-

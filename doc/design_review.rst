@@ -3,9 +3,10 @@ Design review
 
 The architecture was reviewed once before any design work, by reading the specification and the
 plan and working concrete cases through them. Nothing was simulated in that review. A second
-reading of the plan added the cases R1 to R3, and a review of the first circuit (its netlists,
-benches and measurement code, read beside the waveforms of a sign-off run) added R4 to R12. Each
-finding is kept below with the run or test that covers it. Rows, benches and figures are those of
+reading of the plan added the cases R1 to R3, a review of the first circuit (its netlists,
+benches and measurement code, read beside the waveforms of a sign-off run) added R4 to R12, and a
+review of the drawn core, the trim search and the model added R13 to R20. Each finding is kept
+below with the run or test that covers it. Rows, benches and figures are those of
 ``signoff/siltagclock.toml`` and ``signoff/core.toml``.
 
 .. list-table::
@@ -202,3 +203,75 @@ finding is kept below with the run or test that covers it. Rows, benches and fig
        the plain ring, the logic benches and the flow, CI took 29 min 26 s (commit de937bd).
      - CI wall time and the loop's analysis time in the README: the clean-clone run took 20
        minutes on 8 cores, with 1042 s of loop analysis at ss_cold.
+   * - R13
+     - blocks model_agreement; budget
+     - The PMOS cascode bias XMPB is a square-law diode fed from the trimmed current, so its V_SG
+       climbs from 1.20 V at TRIM 128 to 1.81 V at TRIM 255 (ss_cold, 2.1 V). XMNC then keeps
+       0.15 V of V_DS and XMPC 0.37 V, short of the 100 mV saturation margin of the architecture,
+       which was never measured or listed.
+     - Open. A cascode bias that tracks the cascoded devices over the code range, and a margin
+       bench on the extracted core at TRIM 0, 128 and 255, VDD 2.1 and 2.5 V and every corner.
+     - None yet. The budget stands in ``signoff/pending`` as ``cascode_margin``.
+   * - R14
+     - blocks model_agreement
+     - One power law of R cannot follow a beta multiplier whose inversion level moves about
+       tenfold over the code range, so a law fitted from TRIM 16 to 240 undershoots TRIM 255.
+     - Open. A model that follows the reference's own law, I R = U_T [v(i) - v(i/K)], fitted on at
+       least five codes.
+     - Row model_agreement, which stands in ``signoff/pending``.
+   * - R15
+     - claims
+     - The note on the model at ss_cold mixes runs of other windows, supplies and temperatures.
+     - Open. The note is to be rewritten from one deck at ss_cold, 2.1 V and -40 C with every
+       check code over one window.
+     - None yet.
+   * - R16
+     - margin
+     - The model's VDD and temperature terms were never judged against transistors.
+     - Open. Check cases at both VDD ends and both temperature ends, printed by the trim search.
+     - None yet.
+   * - R17
+     - blocks reference_startup cover
+     - The brown-out cases cycled EN after the dip and were judged from EN's return, so a
+       reference that stayed off after the dip was restarted by EN and passed.
+     - EN stays high through both brown-outs, and each is judged from VDD's return at 72 us. The
+       EN cycle is a case of its own (``reenable``, judged from EN's return). The post script
+       also fails a case whose EN falls where it should not, whose VDD is off the corner after
+       its moment, or whose run ends less than 25 us after it.
+     - Row reference_startup; ``tests/test_post.py`` holds a current that stays at zero after
+       either dip and a brown-out restarted by EN, which must fail.
+   * - R18
+     - claims
+     - R11's crossing and the skewed crossings predate the extracted core's present netlist, and
+       the datasheet's plain-ring column put a maximum below a typical.
+     - ``make crossings`` and ``make mismatch`` rerun on the netlist with its coupling kept
+       (``doc/crossings.rst``). Open: datasheet columns named by corner.
+     - ``make crossings``, ``make mismatch``.
+   * - R19
+     - blocks function_typical
+     - The loop bench at tt stopped with a time step too small, 4 to 6 ns before a CLK fall. The
+       review's screen suggested 0.5 fF on the restorer's series nodes as the cure.
+     - Traced to the restorer's flip: OUTP has fallen and OUTN is still rising, so the latch's
+       low side floated and was kicked to -0.14 V, and the accepted 5 ns steps put the whole
+       regenerative flip into one step, across which Newton takes up to 100 iterations on the
+       latch, the driver and the clock root (an instrumented ngspice build). The 0.5 fF loads did
+       not cure it (stops at 497.30 and 814.30 us). Latch keepers now hold the low side, and the
+       loads stay as layout figures. A stop remains in rare decks; three attempts are in
+       doc/failures.rst.
+     - Loop bench at tt, ss_cold and ff_hot, and ``make loop-timing`` (RSTN at 21 us, CAL at
+       43 us, logic high at VDDD): all ran through, 0.175 % at TRIM 144 in each timing deck. A
+       scratch deck with EN at 2.1 us stopped at 883.14 us, and the trim search's fit deck stops
+       at ff_hot and in tt mismatch sample 1 (``signoff/pending``). ``make crossings`` and
+       ``make mismatch`` ran through.
+   * - R20
+     - blocks every extracted figure
+     - ``siltagclock/reduce.py`` grounded every coupling capacitor, so gate_p's 45 fF to VDD no
+       longer moved with VDD, and dropped the floating nets of the layout.
+     - Coupling capacitors are kept, summed per pair of nets, and a coupling to VDD stays on VDD.
+       The floating nets were found to be the bodies of the rsil and rppd resistors, which Magic
+       makes nodes of their own (every dummy already has both heads on VSS). Each body's
+       capacitance now goes half to each end of its resistor, read from Magic's .ext file, so
+       the reduced netlist holds 986 fF of the 1146 fF in Magic's netlist.
+     - ``tests/test_reduce.py``: a capacitor between a signal net and VDD stays on VDD, one
+       between two signal nets stays between them, and a body's capacitance lands on its ends.
+       Every bench simulates the reduced netlist.

@@ -100,49 +100,67 @@ Layout
 Benches on the extracted core
 -----------------------------
 
-* **Time step too small at the core's drivers.** With the extracted core, short benches stopped at
-  random with ``Timestep too small`` at the EN pin of the fixture (``enin``, a kit buffer's input
-  behind 1 kohm) or at a TRIM buffer (``x1.trim7``, ``x1.xtrim7.net1``), about one case in 70,
-  and the same deck passed on other runs. Just before a stop the probed nodes swing from step
-  to step (EN's buffer input by 0.14 uV, its output growing to 0.14 mV), which is ringing of the
-  integration on a buffer that sits at its rail. A pad capacitance of 100 fF, a 1 Tohm shunt on
-  every node, ``xmu`` of 0.4 and 0.49, ``itl4=100``, ``gmin=1e-15``, 12 fF of route capacitance
-  on EN and TRIM, and ``method=gear`` all left a stop in place in at least one failing deck
-  (scratch copies). A logic high of 0.999 VDDD (``vhigh``) passed the first failing deck, and
-  the benches keep it, but the mismatch runs stopped twice in 20 after it. The estimated wire
-  loads of the first circuit had all been capacitors to ground, and that circuit never stopped.
-  Grounding every coupling capacitor of the extracted core (``siltagclock/reduce.py``) passed
-  both failing decks that were tried, and ran them in 31 s against 52 s. The sum of the core's
-  capacitance is kept, and the coupling between nets is taken as capacitance to ground. It did
-  not cure every stop: the clean-clone sign-off run stopped once more in the short benches, in
-  the pull bench at ss_cold (6.1 us, ``enin``). The stop is deterministic for a given deck and
-  netlist, so it repeats until one of them changes. Under KLU that bench runs through (see
-  "Sign-off over 30 minutes").
-* **Loop bench stops at tt (open).** The loop bench at tt stops with a time step too small and
-  no node named. Every attempt was a full run at tt (scratch copies of the deck):
+* **Time step too small at the restorer's flip (partly open).** The loop bench and, about one
+  case in 70, the short benches stopped with ``Timestep too small``. The step reported,
+  6.25e-21 s, is delmin/8 at a 5 ns largest step, so it says only that no step converged. The
+  node that ngspice names is the first one in its node order that failed the last convergence
+  test, and a stop that names none ("cause unrecorded") is one where a device load flagged the
+  iteration as unconverged. Neither points at the cause. Earlier attempts (a pad capacitance on
+  EN, a 1 Tohm shunt, ``xmu`` 0.4 and 0.49, ``itl4``, ``gmin``, ``method=gear``, 0.999 VDDD as
+  the logic high, grounding the extracted core's coupling capacitors, KLU) each moved the stop
+  and left one in place.
 
-  - as first changed (no RSTN and DONE buffers): 288 us; with the logic high at 0.999 VDDD:
-    304 us
-  - the DONE buffer back: 97.6 us; both buffers back (the deck as it stands): 490.9 us, twice,
-    the second time with a d_cosim queue of 1024
-  - both buffers back without the 1 Tohm shunt: 96.6 us; 1 ns bridge delays: 348.7 us
-  - ``method=gear``: 9.7 us; logic input thresholds of 0.4 and 0.6 VDDD: the search miscounted
-    and cleared TRIM7
-  - the schematic core with no wire loads in place of the extracted one: 462.1 us
+  What the runs show (scratch copies of the loop deck at tt, extracted core with its coupling
+  kept, every restorer node saved):
 
-  - the coupling capacitors of the extracted core grounded: 714.9 us
-  - the capacitors summed per net, the floating metal dropped and KLU in place of Sparse 1.3
-    (below), with the deck as before: 750.0 us
-  - TRIM through kit inverters and no DONE and RSTN drivers (the deck and netlist as they
-    stand): 700.1 us, this time at a named node, ``en``, the output of the EN buffer, which sits
-    at VDDD
+  - Every traced stop falls about 5 ns before a CLK fall, in the half period in which OUTP has
+    already fallen (0.04 V) and OUTN is still rising (0.42 V): 305.08 us (old restorer, xmu
+    0.49), 346.65 us (old restorer), 497.30 us and 814.30 us (with the wire loads below), 883.14 us
+    (with the keepers below). The accepted steps before each stop are 5 ns long, so the whole
+    regenerative flip of the latch (LATCHP from 1.03 to 0.78 V in one step) falls into a single
+    step.
+  - With the restorer as first drawn, neither input NMOS conducts in that half period, so
+    LATCHN floated and the falling LATCHP kicked it to -0.14 V through the load's gate.
+  - ngspice 45 was built with a trace of each Newton iteration (scratch build, not part of the
+    project) and the stopping deck was rerun. That build's arithmetic differs, so it ran through
+    the stop, but over 1060 us it showed what the flips cost: a 5 ns step across a flip takes up
+    to 40 Newton iterations, with LATCHN bouncing between 0.06 and 0.40 V, and in one step at
+    54.006 us (EN at 2.1 us) CLK and the clock root swung between +1.2 and -2.7 V for all 100
+    iterations, with the Icarus bridge's input limit on the clock root flagging every iteration
+    as unconverged. That step was cut and the run went on. A stop is the rare case in which no
+    cut step converges either. The Newton iterate runs through the latch, the enable gate, the
+    driver and the clock root in one step, whose length is twenty times the latch's
+    regeneration time (about 5 fF against 10 to 20 uS).
 
+  Three attempts at the cause:
 
-  The deck ran through at ss_cold (error 0.29 %, TRIM 164) and ff_hot (0.14 %, TRIM 119)
-  before the coupling capacitors were grounded, and as it stands at ss_cold (0.018 %, TRIM 163)
-  and ff_hot (0.41 %, TRIM 118), so both loop rows stand in ``signoff/pending``.
-  The stop is deterministic for a given deck and moves with any change of it. Its cause inside
-  ngspice, the bridges and the Icarus shim was not found.
+  1. 0.5 fF of estimated Metal1 on FEEDN, FEEDP and STACK, which had only 0.1 fF of junction
+     (``cells/wireloads.spice``). It is a real layout figure and stays, but the loop at tt still
+     stopped at 497.30 us, and with ``xmu`` 0.49 at 814.30 us.
+  2. Keepers on both latch nodes (``cells/restorer.spice``), so that no latch node floats and
+     none is kicked below VSS. They stay. With them and the present netlist the loop runs
+     through at tt (0.17 %, TRIM 144), ss_cold (0.53 %, TRIM 165) and ff_hot (0.14 %, TRIM 119),
+     but a scratch deck with EN at 2.1 us stopped at 883.14 us (netlist with the resistor bodies'
+     substrate capacitance still spread, the step that came just before), and two trim search
+     fit decks stop in the same way without any Icarus bridge: ff_hot (TRIM 16, -40 C, 18.64 us)
+     and tt mismatch sample 1 (TRIM 16, -40 C, 19.37 us), each about 1 ns before a CLK fall.
+  3. A charge tolerance of 1e-16 C in place of 1e-14 C (``chgtol``, a tighter tolerance, so that
+     the step shrinks as the latch's small charges start to move). Both stopping fit decks ran
+     through their stopping case, at about twice the analysis time of each case (for example
+     29.3 s against 16.3 s to the stop for TRIM 16 at -40 C, and 122 s against 56 s for TRIM 240
+     at 27 C in sample 1), which the 30-minute CI cannot take. It was not kept.
+
+  The instrumented build found the mechanism but no setting inside the limits (no coarser step,
+  no looser tolerance, nothing that moves f by more than 0.05 %) that removes it at the present
+  cost: a largest step small enough to resolve every flip would add about 40 % to the loop's
+  time points. What is left is the circuit: a restorer whose regeneration is not far faster
+  than the time step, which is open.
+
+  ``make loop-timing`` on commit c25dff2 runs the loop at tt in three decks that differ from
+  the main job in timing alone. All three ran through: RSTN at 21 us 0.175 % (TRIM 144, 1351 s
+  of analysis), the first CAL edge at 43 us 0.175 % (TRIM 144, 1345 s), the logic high at VDDD
+  0.176 % (TRIM 144, 1343 s). The scratch deck with EN at 2.1 us and trim search mismatch sample
+  1 (below) still stop, so the cause is found but not removed: ``signoff/pending`` lists them.
 * **Benches slower on the extracted core.** The loop bench took 1625 s of analysis at ff_hot and
   1771 s at ss_cold on the extracted core (eight runs side by side), against about 1400 s on the
   schematic. Device evaluation is 76 % of the time (``rusage all`` of a 30 us oscillator run at
@@ -225,9 +243,13 @@ folders, unless they say otherwise.
 * **Time step too small in a mismatch sample.** Tt sample 2 stopped at TRIM 128 (4.29 us, at the
   TRIM 7 driver's input) in the check deck, after its fit deck had run
   (``signoff sim ... trimsearch --corner tt --samples 2``). Gear integration in the trim search's
-  decks was tried: it ran the case, but doubled the analysis time (430 s for the fit deck at tt
-  against 175 s, and 139 s against 39 s for TRIM 240 at -40 C), which the CI budget cannot take, so
-  it was reverted. The row calibrated_error_mismatch stands in signoff/pending.
+  decks ran the case but doubled the analysis time (430 s for the fit deck at tt against 175 s),
+  which the CI budget cannot take, so it was reverted. With the coupling kept and the latch
+  keepers (commit c25dff2, ``signoff sim ... trimsearch --corner tt --samples 5``) sample 2 runs
+  through (0.04 %), and sample 1 stops in its fit deck (TRIM 16, -40 C, 19.37 us, "trouble with
+  node x1.bit7") about 1 ns before a CLK fall, which is the restorer's flip of "Time step too
+  small at the restorer's flip" in a deck without the Icarus bridges. The row
+  calibrated_error_mismatch stands in ``signoff/pending``.
 * **Planted model fault not counted.** The first clean-clone run with the trim search judged
   ``fault_circuit_model`` on model_agreement. The fault was seen (model error 153 to 214 %,
   calibrated error 19 to 25 %), but signoff counts a fault only on a row that passes without it,

@@ -105,8 +105,10 @@ the code found and at TRIM 0, 128 and 255. The logic has a self-checking bench a
 The core's layout is drawn by `layout/core.py` (`layout/ref.py`, `layout/rstring.py` and
 `layout/ring.py` hold one block each, `layout/kit.py` the kit's PCells and vias), and
 `siltagclock/reduce.py` turns Magic's netlist of it into the one that the benches simulate:
-parallel fingers merged, dummies dropped, coupling capacitors grounded, the capacitance of each
-net summed into one capacitor, and floating metal dropped.
+parallel fingers merged, dummies dropped, and the capacitors summed per pair of nets with their
+coupling kept. Magic makes each resistor body a node of its own; its coupling to other nets is
+put on the ends of its resistor (read from Magic's .ext file), and its capacitance to the
+substrate is left to the kit's resistor model, which carries it already.
 
 Estimated wire loads of the rail and the restorer are in `cells/wireloads.spice`. Devices are sized from the gm/ID tables and
 the starved-inverter delay tables in `tables/`, which `make tables` rebuilds from ngspice sweeps.
@@ -130,10 +132,7 @@ make loop    # calibration loop at typical: CLK before and after calibration, fi
 make test    # measurement tests, then signoff run on both configurations, then signoff/pending
 ```
 
-At tt the loop bench stops in ngspice with a time step too small (listed in `signoff/pending`),
-so `make loop` ends with that error for now; `signoff sim signoff/siltagclock.toml loop --corner
-ss_cold` runs the same loop through.
-
 `bash .ci/run` installs what is missing and runs `make test`. `make characterise` runs the
 reference and ring characterisation at tt, and `make crossings` and `make mismatch` run the
-corner crossings and the mismatch samples of `doc/crossings.rst`.
+corner crossings and the mismatch samples of `doc/crossings.rst`. `make loop-timing` runs the loop
+at tt in three decks that differ from the main job in timing alone (`doc/failures.rst`).
