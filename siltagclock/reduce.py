@@ -222,12 +222,13 @@ def spread_bodies(lines, bodies):
     bodies' own resistors to ground dropped. A body's capacitance to ground is dropped, because
     the kit's resistor model carries it to its bulk terminal already. A 1e15 ohm node that is no
     body is left for the reduction to judge."""
-    spread = []
+    spread, seen = [], False
     for line in lines:
         words = line.split()
         if not words or words[0][:1] not in "CcRr" or not any(net in bodies for net in words[1:3]):
             spread.append(line)
             continue
+        seen = True
         if words[0][:1] in "Rr":
             continue
         if len(words) != 4:
@@ -238,6 +239,8 @@ def spread_bodies(lines, bodies):
         share = number(words[3]) / (len(sides[0]) * len(sides[1]))
         for index, (first, second) in enumerate((a, b) for a in sides[0] for b in sides[1]):
             spread.append(f"{words[0]}b{index} {first} {second} {share:.6g}")
+    if bodies and not seen:
+        raise ReduceError("no resistor body of Magic's .ext file is named in the netlist")
     return spread
 
 

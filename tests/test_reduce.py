@@ -165,3 +165,9 @@ def test_garbled_ext_resistor_fails():
 def test_ext_without_scale_fails():
     with pytest.raises(reduce.ReduceError, match="scale"):
         reduce.resistor_bodies(EXT[2:], MAGIC, OURS)
+
+
+def test_bodies_that_the_netlist_never_names_fail():
+    renamed = [line.replace("net_1_2", "net_9_9").replace("net_3_2", "net_8_8") for line in OURS]
+    with pytest.raises(reduce.ReduceError, match="no resistor body"):
+        reduce.spread_bodies(renamed, reduce.resistor_bodies(EXT, MAGIC, renamed))
