@@ -131,121 +131,122 @@ high when RSTN or EN releases the search is not measured.
 Electrical characteristics
 --------------------------
 
-All figures in this table come from the CI run of commit de937bd (``bash .ci/run`` on a clean
-clone), whose figures are equal to those of the run of 25c73cd that the plots are drawn from. Min, typical and max are taken over the three corners, the typical value being tt, unless
-the row says otherwise. Transistor figures are extracted (core) with the rail and restorer
-schematic.
+All figures in this table come from the CI run of commit b4ce3d6 (``bash .ci/run`` on a clean
+clone), whose figures are equal to those of the run of 9073dab. The columns are the three corners
+(tt 2.3 V, 1.2 V, 27 C; ss_cold 2.1 V, 1.08 V, -40 C, wcs passives; ff_hot 2.5 V, 1.32 V, 105 C,
+bcs passives). Transistor figures are extracted (core, with its coupling capacitors) with the
+rail and restorer schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Condition
-     - Min
-     - Typ
-     - Max
+     - tt
+     - ss_cold
+     - ff_hot
      - Source
    * - f at TRIM 128
      - 27 C, corner supplies (drift bench)
-     - 1.719 MHz
-     - 2.010 MHz
-     - 2.368 MHz
+     - 1.990 MHz
+     - 1.701 MHz
+     - 2.347 MHz
      - extracted
    * - f at TRIM 0, highest over -40, 27, 105 C
      - corner process and supplies (trim bench)
-     - 1.026 MHz
-     - 1.175 MHz
-     - 1.358 MHz
+     - 1.165 MHz
+     - 1.017 MHz
+     - 1.347 MHz
      - extracted
    * - f at TRIM 255, lowest over -40, 27, 105 C
      - corner process and supplies (trim bench)
-     - 4.587 MHz
-     - 5.300 MHz
-     - 6.311 MHz
+     - 5.255 MHz
+     - 4.544 MHz
+     - 6.261 MHz
      - extracted
    * - f at TRIM 0 and 255 under mismatch
      - ten fixed-seed samples at tt
-     - f(255) 4.979 MHz
+     - f(0) at most 1.205 MHz, f(255) at least 4.936 MHz
      -
-     - f(0) 1.216 MHz
+     -
      - extracted
    * - Calibrated error from 2.2 MHz
      - TRIM found by the search on the model, transistors (trimsearch)
-     - 0.015 %
-     - 0.151 %
-     - 0.408 %
+     - 0.18 % (TRIM 144)
+     - 0.27 % (TRIM 164)
+     - no figure: the fit deck stops (signoff/pending)
      - extracted
    * - Calibrated error under mismatch
-     - four of five samples at tt; sample 2 stops in ngspice (signoff/pending)
-     - 0.080 %
+     - five samples at tt (trimsearch)
+     - 0.04 to 0.52 % in samples 2 to 5; sample 1 stops (signoff/pending)
      -
-     - 0.487 %
+     -
      - extracted
    * - Search error from 2.2 MHz
      - model with logic, at the code found (trimsearch)
-     - 0.136 %
-     - 0.136 %
-     - 0.420 %
+     - 0.19 %
+     - 0.41 %
+     - no figure
      - model
-   * - Trim code found
-     - trimsearch (tt, ss_cold, ff_hot)
-     - 118
-     - 143
-     - 163
-     - model with logic
    * - Model error at TRIM 0, 128, 255
-     - against transistors (trimsearch); ss_cold misses the 0.5 % limit
-     - 0.136 %
-     - 0.180 %
+     - largest, against transistors (trimsearch); limit 0.5 %
+     - 0.13 %
      - 3.56 %
+     - no figure
      - model
    * - Error after calibration, whole loop
-     - transistors with the logic in ngspice (loop bench, ss_cold and ff_hot; tt stops)
-     - 0.018 %
-     -
-     - 0.409 %
+     - transistors with the logic in ngspice (loop bench)
+     - 0.17 % (TRIM 144)
+     - 0.53 % (TRIM 165)
+     - 0.14 % (TRIM 119)
+     - extracted
+   * - First trim step settling to 0.1 %
+     - TRIM 128 to 192 (loop bench); budget 5 us
+     - 6.88 us
+     - 6.22 us
+     - 9.48 us
      - extracted
    * - Supply pull at TRIM 128
      - VDD 2.1 to 2.5 V, VDDD 1.08 to 1.32 V (pull bench)
-     - 0.26 %
      - 0.32 %
-     - 0.42 %
+     - 0.41 %
+     - 0.25 %
      - extracted
    * - Supply pull, plain ring on VDDD
      - same bench (pull_plain)
-     - 1.35 %
      - 1.79 %
-     - 1.54 % (ff_hot)
+     - 1.35 %
+     - 1.54 %
      - schematic
    * - Drift at TRIM 128
      - -40 to 105 C, relative to 27 C (drift bench)
-     - 0.44 %
-     - 0.44 %
-     - 1.70 %
+     - 0.37 %
+     - 1.37 %
+     - 1.63 %
      - extracted
    * - Start-up error
      - from 40 us after a 10 us VDD ramp (start-up bench)
-     - 0.026 %
-     - 0.026 %
-     - 0.032 %
+     - 0.012 %
+     - 0.033 %
+     - 0.040 %
      - extracted
    * - Reference start-up to 5 %
-     - worst of five cases: 10 us and 1 ms ramps, EN, two brown-outs (refstart, core configuration)
-     - 3.98 us
-     - 3.98 us
-     - 4.01 us
+     - worst of six cases: 10 us and 1 ms ramps, EN rising, an EN cycle, two brown-outs judged from VDD's return (refstart, core configuration)
+     - 4.08 us
+     - 4.12 us
+     - 4.12 us
      - extracted
    * - Supply current, VDD and VDDD
-     - 2.3 V, 1.2 V, 27 C, at 2.2 MHz from TRIM 120 and 152 (current bench)
+     - at 2.2 MHz from TRIM 120 and 152 (current bench)
+     - 3.85 uA
      -
-     - 3.80 uA
      -
      - extracted
    * - CLK edges, 10 to 90 %
-     - restorer output, slowest of the trim bench
-     -
-     - 0.99 ns
-     - 1.63 ns
+     - restorer output, rise and fall (trim bench)
+     - 1.66 ns, 1.27 ns
+     - 1.42 ns, 1.48 ns
+     - 4.85 ns, 1.39 ns
      - extracted
    * - Period jitter
      - not estimated yet (signoff/pending)
@@ -257,7 +258,7 @@ schematic.
 The logic, ``tagclock_cal``, goes through the stock OpenROAD flow (``scripts/flow.py``, same CI
 run): 148 cells and 2482 um2 of cell area, no routing or antenna violation, and worst slacks with
 a 5 % derate of 4.50 ns for setup (slow corner) and 0.117 ns for hold (fast corner) at a 40 ns
-clock period. The fastest CLK in that run is 9.01 MHz (TRIM 255 at -40 C, ff_hot, trim bench, 111 ns), so the
+clock period. The fastest CLK in that run is 8.93 MHz (TRIM 255 at -40 C, ff_hot, trim bench, 112 ns), so the
 period holds a margin of 2.8. Its self-checking bench reports no failure in fourteen cases and its
 reset test no unknown output.
 
@@ -287,5 +288,8 @@ Core layout (204 x 84 um, drawn by ``layout/core.py``).
 
 .. image:: plots/core_layout.png
 
-The plots are drawn by ``scripts/plots.py`` from the run folders of the CI run named in the
-README (``python3 scripts/plots.py build/signoff/siltagclock/spec``).
+The plots are drawn by ``scripts/plots.py`` from the run folders of a CI run
+(``python3 scripts/plots.py build/signoff/siltagclock/spec``). Those above come from the run of
+commit 25c73cd, on the extracted core with its coupling capacitors grounded and the restorer
+without its keepers, so they differ from the table by up to about 1 %. They were not redrawn from
+the run of b4ce3d6, because its trim search at ff_hot stops and leaves no fit to draw.

@@ -201,8 +201,8 @@ below with the run or test that covers it. Rows, benches and figures are those o
        RSTN drivers are gone. Both configurations run side by side on seven and one cores. The step
        limit stays at 5 ns (doc/failures.rst, "Sign-off over 30 minutes"). With the trim search,
        the plain ring, the logic benches and the flow, CI took 29 min 26 s (commit de937bd).
-     - CI wall time and the loop's analysis time in the README: the clean-clone run took 20
-       minutes on 8 cores, with 1042 s of loop analysis at ss_cold.
+     - CI wall time and the loop's analysis time in the README: the clean-clone run of b4ce3d6
+       took 28 min 11 s on 8 cores, with 1277 s of loop analysis at ss_cold.
    * - R13
      - blocks model_agreement; budget
      - The PMOS cascode bias XMPB is a square-law diode fed from the trimmed current, so its V_SG
@@ -245,8 +245,9 @@ below with the run or test that covers it. Rows, benches and figures are those o
      - R11's crossing and the skewed crossings predate the extracted core's present netlist, and
        the datasheet's plain-ring column put a maximum below a typical.
      - ``make crossings`` and ``make mismatch`` rerun on the netlist with its coupling kept
-       (``doc/crossings.rst``). Open: datasheet columns named by corner.
-     - ``make crossings``, ``make mismatch``.
+       (``doc/crossings.rst``, commit c25dff2). The datasheet's columns are now the three corners.
+       Open: the plots are not redrawn, because the trim search at ff_hot leaves no fit.
+     - ``make crossings``, ``make mismatch``, ``doc/datasheet.rst``.
    * - R19
      - blocks function_typical
      - The loop bench at tt stopped with a time step too small, 4 to 6 ns before a CLK fall. The

@@ -260,6 +260,17 @@ folders, unless they say otherwise.
   take the first free slots. The next run (de937bd) took 29 min 26 s with 568 s for the faults:
   signoff runs each fault's corners two at a time (``-j 2`` in its fault runs), so the order
   saves little. The margin to 30 minutes is half a minute.
+
+  With the coupling kept and the latch keepers, the clean-clone run of 9073dab took 33 min 53 s:
+  1432 s for the specification check, whose benches each took 5 to 20 % more analysis time
+  (loop 1059 to 1218 s, trim search 307 to 339 s), and 576 s for the faults, of which the model
+  fault's three trim searches, two at a time, took all. The model fault could not be counted in that
+  run anyway, because its row calibrated_error stands pending (the trim search stops at ff_hot),
+  so its entry is left out of the configuration until the row is met (``signoff/pending``). The
+  two remaining faults get three cores each (signoff divides its cores among the faults), so the
+  supply-pull fault's three corners run at once. The clean-clone run of b4ce3d6 then took
+  28 min 11 s, with 1486 s for the specification check and 178 s for the faults, and the same
+  figures as 9073dab.
 * **Model at ss_cold.** With the law f = F_REF (R / R(128))^-EXPONENT, R = R_FIXED + 255 - TRIM,
   fitted to TRIM 16, 80, 176 and 240, the model meets the extracted core within 0.18 % at tt and
   0.14 % at ff_hot but misses it by 3.56 % at TRIM 255 at ss_cold (0.54 % at 0, 0.62 % at 128).
