@@ -218,19 +218,17 @@ def resistor_bodies(ext_lines, magic_lines, lines):
 
 
 def spread_bodies(lines, bodies):
-    """Every coupling capacitor on a resistor body moved to the ends of its resistor, and the
-    bodies' own resistors to ground dropped. A body's capacitance to ground is dropped, because
-    the kit's resistor model carries it to its bulk terminal already. A 1e15 ohm node that is no
-    body is left for the reduction to judge."""
+    """Every coupling capacitor on a resistor body moved to the ends of its resistor. A body's
+    capacitance to ground is dropped, because the kit's resistor model carries it to its bulk
+    terminal already. The bodies' 1e15 ohm resistors to ground are left for the reduction, which
+    drops them with every net that nothing else touches."""
     spread, seen = [], False
     for line in lines:
         words = line.split()
-        if not words or words[0][:1] not in "CcRr" or not any(net in bodies for net in words[1:3]):
+        if not words or words[0][:1] not in "Cc" or not any(net in bodies for net in words[1:3]):
             spread.append(line)
             continue
         seen = True
-        if words[0][:1] in "Rr":
-            continue
         if len(words) != 4:
             raise ReduceError(f"a capacitor with parameters is not read: {line}")
         if any(is_ground(net) for net in words[1:3]):
