@@ -46,9 +46,10 @@ loop: setup cosim layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # LOOP TIMING, OUTSIDE CI
-# The loop at tt in three decks that differ from the main job in timing alone, recorded in
-# doc/failures.rst.
-LOOP_TIMING := rstn_21us:rstn_at=21e-6 cal_43us:cal_at=43e-6 high_at_vddd:high_share=1
+# The loop at tt in four decks that differ from the main job in timing alone, recorded in
+# doc/failures.rst: RSTN at 21 us, the first CAL edge at 43 us, the logic high at VDDD, and EN at
+# 2.1 us (the deck that stopped before the restorer had its latch capacitors).
+LOOP_TIMING := rstn_21us:rstn_at=21e-6 cal_43us:cal_at=43e-6 high_at_vddd:high_share=1 en_2p1us:en_at=2.1e-6
 
 loop-timing: setup cosim layout
 	mkdir -p $(BUILD)/loop-timing

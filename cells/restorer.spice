@@ -25,6 +25,16 @@ XMP2 LATCHP LATCHN FEEDP VDDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p
 XMN6 LATCHN LATCHP VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMN7 LATCHP LATCHN VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* LATCH CAPACITORS
+* Without them a latch node holds about 5 fF against 10 to 20 uS of loop gain, so the latch snaps
+* in about 0.5 ns, one tenth of the benches' 5 ns largest step, and ngspice meets the whole flip,
+* the gate stage, the driver and the clock root inside one step (doc/failures.rst). With 38 fF
+* (1.5 fF/um2 over 25 um2) each latch edge follows its input over 7 to 20 ns, so the step control
+* sees it coming. They cost C V f = 2 x 38 fF x 1.2 V x 2.2 MHz = 0.2 uA from VDDD; the latch's
+* delay lies outside the ring, so f does not move.
+XCN LATCHN VSS cap_cmim w=5u l=5u
+XCP LATCHP VSS cap_cmim w=5u l=5u
+
 * ENABLE GATE
 * L 0.5u keeps the crowbar on the 6 to 11 ns latch edges near 1.4 uA (P 4.6 A/m at Vsg 0.6 V)
 XMN3 GATED LATCHP STACK VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
