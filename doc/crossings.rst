@@ -6,8 +6,9 @@ high supplies and bcs passives. The specification's ranges also allow the pairin
 each block's shortest bench was run once at each of them, outside CI, with ``make crossings``
 (``crossings/crossings.toml``, which takes the benches and cells of the sign-off configuration).
 Every figure here is from the extracted core, with its coupling capacitors kept and the
-restorer with its latch keepers, and the rail and the restorer on their schematics, unless a row
-says schematic. The runs are ``make crossings`` and ``make mismatch`` on commit c25dff2, with
+restorer with its latch keepers and latch capacitors, and the rail and the restorer on their
+schematics, unless a row says schematic. The runs are ``make crossings`` and ``make mismatch`` on
+the netlist of commit 7719904, with
 trapezoidal integration, measured over 14 to 22 us (8 to 14 us for TRIM 255). The trim and drift
 benches sweep temperature themselves, so one corner covers -40, 27 and 105 C. No row failed at
 any crossing and every case ran through, so no block was mended and no crossing became a row of
@@ -25,16 +26,16 @@ Corner ``ff_bcs_hot_low``: ff MOS, bcs passives, 105 C, VDD 2.1 V, VDDD 1.08 V.
      - Figure
      - Limit
    * - trim
-     - f(0) at most 1.350 MHz, f(255) at least 6.211 MHz
+     - f(0) at most 1.351 MHz, f(255) at least 6.209 MHz
      - 1.7 MHz max, 2.9 MHz min
    * - drift
-     - 1.62 % (2.367 MHz at -40 C to 2.307 MHz at 105 C)
+     - 1.63 % (2.369 MHz at -40 C to 2.308 MHz at 105 C)
      - 8 %
    * - pull
-     - 0.25 %
+     - 0.26 %
      - 3 %
    * - startup
-     - 0.026 %
+     - 0.043 %
      - 10 %
 
 Passives against transistors
@@ -54,11 +55,11 @@ the smallest IRING (``doc/temperature.rst``).
    * - ff_wcs
      - 0.979 MHz
      - 4.264 MHz (at 105 C)
-     - 1.14 % (1.677 to 1.644 MHz)
+     - 1.15 % (1.678 to 1.645 MHz)
    * - ss_bcs
-     - 1.418 MHz
-     - 6.808 MHz (at 105 C)
-     - 0.58 % (2.423 to 2.442 MHz)
+     - 1.420 MHz
+     - 6.815 MHz (at 105 C)
+     - 0.56 % (2.426 to 2.445 MHz)
 
 Skewed MOS at the low logic supply
 ----------------------------------
@@ -77,15 +78,15 @@ temperature (schematic ring and rail, ideal IRING and IRAIL of 0.5 uA).
      - CLK low, high (of VDDD)
      - CLK rise, fall (10 to 90 %)
    * - sf_low
-     - 1.124 MHz
-     - 5.234 MHz
+     - 1.125 MHz
+     - 5.235 MHz
      - 0.0 %, 100.1 %
-     - 1.29 ns, 1.18 ns
+     - 1.36 ns, 1.48 ns
    * - fs_low
-     - 1.214 MHz
-     - 5.369 MHz
-     - 0.0 %, 100.1 %
-     - 1.44 ns, 1.53 ns
+     - 1.215 MHz
+     - 5.371 MHz
+     - 0.0 %, 100.0 %
+     - 1.64 ns, 1.62 ns
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +124,7 @@ Slow and cold at the high raw supply
 
 Corner ``ss_cold_2v5``: the ss_cold corner with VDD raised to 2.5 V, where the reference's
 cascodes were expected to leave saturation above about TRIM 230. The trim bench gives f(0) at most
-1.015 MHz and f(255) at least 4.441 MHz (6.181 MHz at -40 C, 4.441 MHz at 105 C), well inside
+1.016 MHz and f(255) at least 4.444 MHz (6.189 MHz at -40 C, 4.444 MHz at 105 C), well inside
 both trim rows. The VDD term at high codes belongs to the model's fit.
 
 Mismatch

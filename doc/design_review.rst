@@ -252,18 +252,19 @@ below with the run or test that covers it. Rows, benches and figures are those o
      - blocks function_typical
      - The loop bench at tt stopped with a time step too small, 4 to 6 ns before a CLK fall. The
        review's screen suggested 0.5 fF on the restorer's series nodes as the cure.
-     - Traced to the restorer's flip: OUTP has fallen and OUTN is still rising, so the latch's
-       low side floated and was kicked to -0.14 V, and the accepted 5 ns steps put the whole
-       regenerative flip into one step, across which Newton takes up to 100 iterations on the
-       latch, the driver and the clock root (an instrumented ngspice build). The 0.5 fF loads did
-       not cure it (stops at 497.30 and 814.30 us). Latch keepers now hold the low side, and the
-       loads stay as layout figures. A stop remains in rare decks; three attempts are in
-       doc/failures.rst.
-     - Loop bench at tt, ss_cold and ff_hot, and ``make loop-timing`` (RSTN at 21 us, CAL at
-       43 us, logic high at VDDD): all ran through, 0.175 % at TRIM 144 in each timing deck. A
-       scratch deck with EN at 2.1 us stopped at 883.14 us, and the trim search's fit deck stops
-       at ff_hot and in tt mismatch sample 1 (``signoff/pending``). ``make crossings`` and
-       ``make mismatch`` ran through.
+     - Traced to the restorer's flip: each latch node held about 5 fF, so the latch snapped in
+       about 0.5 ns, its charge lay below ngspice's charge tolerance, and the whole flip with the
+       gate, the driver and the clock root fell into one 5 ns step, across which Newton took up
+       to 100 iterations (an instrumented ngspice build). The 0.5 fF loads (kept as layout
+       figures) and latch keepers (kept, no latch node floats or is kicked below VSS) moved the
+       stops without removing them. The cure is a 38 fF MIM capacitor on each latch node, so that
+       each latch edge follows its input over 7 to 20 ns and the step control sees it; it costs
+       about 0.2 uA from VDDD and leaves f alone. Cause, runs and attempts in doc/failures.rst.
+     - ``scripts/stop_rate.py`` on the ff_hot fit case that stopped: 4 stops in 108 runs before,
+       0 after. Loop bench at tt, ss_cold and ff_hot, and ``make loop-timing`` (RSTN at 21 us, CAL
+       at 43 us, logic high at VDDD, EN at 2.1 us), all run through (doc/failures.rst). The trim
+       search at every corner and mismatch sample runs in CI; ``make crossings`` and ``make
+       mismatch`` ran through (``doc/crossings.rst``).
    * - R20
      - blocks every extracted figure
      - ``siltagclock/reduce.py`` grounded every coupling capacitor, so gate_p's 45 fF to VDD no
@@ -271,8 +272,9 @@ below with the run or test that covers it. Rows, benches and figures are those o
      - Coupling capacitors are kept, summed per pair of nets, and a coupling to VDD stays on VDD.
        The floating nets were found to be the bodies of the rsil and rppd resistors, which Magic
        makes nodes of their own (every dummy already has both heads on VSS). Each body's
-       capacitance now goes half to each end of its resistor, read from Magic's .ext file, so
-       the reduced netlist holds 986 fF of the 1146 fF in Magic's netlist.
+       coupling to other nets now goes half to each end of its resistor, read from Magic's .ext
+       file, and its capacitance to substrate is left to the kit's r3_cmc model, which carries
+       it, so the reduced netlist holds 712 fF of the 1146 fF in Magic's netlist.
      - ``tests/test_reduce.py``: a capacitor between a signal net and VDD stays on VDD, one
        between two signal nets stays between them, and a body's capacitance lands on its ends.
        Every bench simulates the reduced netlist.

@@ -100,67 +100,69 @@ Layout
 Benches on the extracted core
 -----------------------------
 
-* **Time step too small at the restorer's flip (partly open).** The loop bench and, about one
-  case in 70, the short benches stopped with ``Timestep too small``. The step reported,
-  6.25e-21 s, is delmin/8 at a 5 ns largest step, so it says only that no step converged. The
-  node that ngspice names is the first one in its node order that failed the last convergence
-  test, and a stop that names none ("cause unrecorded") is one where a device load flagged the
-  iteration as unconverged. Neither points at the cause. Earlier attempts (a pad capacitance on
-  EN, a 1 Tohm shunt, ``xmu`` 0.4 and 0.49, ``itl4``, ``gmin``, ``method=gear``, 0.999 VDDD as
-  the logic high, grounding the extracted core's coupling capacitors, KLU) each moved the stop
-  and left one in place.
+* **Time step too small at the restorer's flip (fixed).** The loop bench and, about one case in
+  70, the short benches stopped with ``Timestep too small``. The step reported, 6.25e-21 s, is
+  delmin/8 at a 5 ns largest step, so it says only that no step converged, and the node that
+  ngspice names is the first one in its node order that failed the last convergence test, which
+  does not point at the cause.
 
-  What the runs show (scratch copies of the loop deck at tt, extracted core with its coupling
-  kept, every restorer node saved):
+  Where: every stop that was traced (loop decks at 305.08, 346.65, 497.30, 814.30 and 883.14 us,
+  trim search fit decks at 18.64 and 19.37 us) falls 1 to 5 ns before a CLK fall, in the half
+  period in which OUTP has fallen and OUTN is still rising, as the restorer's latch flips. A
+  scratch copy of the stopping ff_hot fit case with every restorer node saved shows LATCHP
+  falling from 1.32 to 0.64 V over 25 ns of accepted 5 ns steps, and the stop in the next step,
+  in which the rest of the flip, the enable gate, the driver and the clock root all switch.
 
-  - Every traced stop falls about 5 ns before a CLK fall, in the half period in which OUTP has
-    already fallen (0.04 V) and OUTN is still rising (0.42 V): 305.08 us (old restorer, xmu
-    0.49), 346.65 us (old restorer), 497.30 us and 814.30 us (with the wire loads below), 883.14 us
-    (with the keepers below). The accepted steps before each stop are 5 ns long, so the whole
-    regenerative flip of the latch (LATCHP from 1.03 to 0.78 V in one step) falls into a single
-    step.
-  - With the restorer as first drawn, neither input NMOS conducts in that half period, so
-    LATCHN floated and the falling LATCHP kicked it to -0.14 V through the load's gate.
-  - ngspice 45 was built with a trace of each Newton iteration (scratch build, not part of the
-    project) and the stopping deck was rerun. That build's arithmetic differs, so it ran through
-    the stop, but over 1060 us it showed what the flips cost: a 5 ns step across a flip takes up
-    to 40 Newton iterations, with LATCHN bouncing between 0.06 and 0.40 V, and in one step at
-    54.006 us (EN at 2.1 us) CLK and the clock root swung between +1.2 and -2.7 V for all 100
-    iterations, with the Icarus bridge's input limit on the clock root flagging every iteration
-    as unconverged. That step was cut and the run went on. A stop is the rare case in which no
-    cut step converges either. The Newton iterate runs through the latch, the enable gate, the
-    driver and the clock root in one step, whose length is twenty times the latch's
-    regeneration time (about 5 fF against 10 to 20 uS).
+  Cause: each latch node held about 5 fF against 10 to 20 uS of loop transconductance, so the
+  latch snapped in about 0.5 ns, a tenth of the largest step. Its charge (about 5 fC) lies below
+  ngspice's charge tolerance (``chgtol``, 10 fC), against which the truncation-error control
+  weighs it, so nothing shortened the step ahead of the flip, and Newton met the whole cascade
+  inside one 5 ns step. An ngspice 45 build with a trace of each Newton iteration (scratch, not
+  part of the project) showed up to 40 iterations in such steps and, once, 100 with CLK and the
+  clock root swinging between +1.2 and -2.7 V. When Newton fails, ngspice cuts the step by 8
+  and starts again from the last iterate. The kit's transistors load through OSDI, whose load
+  routine (``src/osdi/osdiload.c`` of ngspice 45, read, not traced) takes that last iterate and
+  not the predicted point that ngspice's built-in models use on a retry, which would explain why
+  no cut step converged. That part is read in the source, not shown in a run.
 
-  Three attempts at the cause:
+  Attempts before the cure, which moved the stop and left one: settings (a pad capacitance on
+  EN, a 1 Tohm shunt, ``xmu`` 0.4 to 0.49, ``itl4``, ``gmin``, ``method=gear``, Sparse in place
+  of KLU, ``minbreak``; none is kept, and none may coarsen a step or loosen a tolerance);
+  0.5 fF of estimated Metal1 on FEEDN, FEEDP and STACK, which had only 0.1 fF of junction (a
+  layout figure, kept in ``cells/wireloads.spice``; the loop at tt still stopped at 497.30 us);
+  keepers on both latch nodes, so that no latch node floats and none is kicked below VSS (kept;
+  a scratch deck with EN at 2.1 us still stopped at 883.14 us, and the fit decks at ff_hot and
+  in tt mismatch sample 1); a charge tolerance of 1e-16 C (tighter, so the step shrinks as the
+  latch's small charges move), which cured both fit decks at twice their analysis time and was
+  not kept.
 
-  1. 0.5 fF of estimated Metal1 on FEEDN, FEEDP and STACK, which had only 0.1 fF of junction
-     (``cells/wireloads.spice``). It is a real layout figure and stays, but the loop at tt still
-     stopped at 497.30 us, and with ``xmu`` 0.49 at 814.30 us.
-  2. Keepers on both latch nodes (``cells/restorer.spice``), so that no latch node floats and
-     none is kicked below VSS. They stay. With them and the present netlist the loop runs
-     through at tt (0.17 %, TRIM 144), ss_cold (0.53 %, TRIM 165) and ff_hot (0.14 %, TRIM 119),
-     but a scratch deck with EN at 2.1 us stopped at 883.14 us (netlist with the resistor bodies'
-     substrate capacitance still spread, the step that came just before), and two trim search
-     fit decks stop in the same way without any Icarus bridge: ff_hot (TRIM 16, -40 C, 18.64 us)
-     and tt mismatch sample 1 (TRIM 16, -40 C, 19.37 us), each about 1 ns before a CLK fall.
-  3. A charge tolerance of 1e-16 C in place of 1e-14 C (``chgtol``, a tighter tolerance, so that
-     the step shrinks as the latch's small charges start to move). Both stopping fit decks ran
-     through their stopping case, at about twice the analysis time of each case (for example
-     29.3 s against 16.3 s to the stop for TRIM 16 at -40 C, and 122 s against 56 s for TRIM 240
-     at 27 C in sample 1), which the 30-minute CI cannot take. It was not kept.
+  Cure: a 38 fF MIM capacitor (5 x 5 um) on each latch node (``cells/restorer.spice``). With
+  them the latch's edges follow its input: with 40 ns input ramps (restorer alone, scratch, tt,
+  schematic) LATCHP falls from 80 to 20 % of VDDD in 7.2 ns and rises in 19.0 ns, against 5.7
+  and 6.8 ns before, and in the stopping ff_hot fit case the step control now shortens the step
+  ahead of the clock edge (4.17, 1.50 and 0.48 ns). They cost about 0.2 uA from VDDD
+  (2 x 38 fF x 1.2 V x 2.2 MHz); the latch lies outside the ring, so f does not move.
 
-  The instrumented build found the mechanism but no setting inside the limits (no coarser step,
-  no looser tolerance, nothing that moves f by more than 0.05 %) that removes it at the present
-  cost: a largest step small enough to resolve every flip would add about 40 % to the loop's
-  time points. What is left is the circuit: a restorer whose regeneration is not far faster
-  than the time step, which is open.
+  Runs that show it. ``scripts/stop_rate.py`` runs one case of a trim search's fit deck many
+  times, moving EN's edge by 0.173 ps from one run to the next, and counts the stops (any change
+  of a deck moves a chaotic stop, so one run proves little):
 
-  ``make loop-timing`` on commit c25dff2 runs the loop at tt in three decks that differ from
-  the main job in timing alone. All three ran through: RSTN at 21 us 0.175 % (TRIM 144, 1351 s
-  of analysis), the first CAL edge at 43 us 0.175 % (TRIM 144, 1345 s), the logic high at VDDD
-  0.176 % (TRIM 144, 1343 s). The scratch deck with EN at 2.1 us and trim search mismatch sample
-  1 (below) still stop, so the cause is found but not removed: ``signoff/pending`` lists them.
+  - ff_hot fit case TRIM 16, 2.5 V, -40 C, 108 runs: 4 stops (at 5.88, 12.59, 17.89 and
+    18.64 us) on the netlist of b4ce3d6 (its clean-clone run's folder), 0 stops with the latch
+    capacitors (``signoff sim ... trimsearch --corner ff_hot --samples 0``, scratch folder). The
+    analysis times of the two sets are not compared, because they ran under different loads.
+  - tt mismatch sample 1 fit case TRIM 16, 2.3 V, -40 C: 3 stops in 60 runs on the netlist of
+    b4ce3d6 (at 10.62, 12.38 and 13.25 us; a scratch copy of the script, same shifts), 0 in 60
+    with the latch capacitors. The MIM capacitors add devices, so sample 1 is a new draw there.
+
+  The loop bench, on the extracted core with its coupling kept and the latch capacitors, ran
+  through at every corner and in every timing deck (``signoff sim ... loop`` in scratch folders
+  and ``make loop-timing``, seven runs side by side on eight cores, analysis times in brackets):
+  tt 0.050 % at TRIM 144 (1209 s), ss_cold 0.163 % at TRIM 164 (1315 s), ff_hot 0.182 % at
+  TRIM 119 (1177 s); at tt with RSTN at 21 us 0.049 % (1309 s), the first CAL edge at 43 us
+  0.050 % (1296 s), the logic high at VDDD 0.049 % (1325 s), all at TRIM 144, and EN at 2.1 us,
+  the deck that had stopped at 883.14 us, 0.593 % at TRIM 145 (1228 s), one code above
+  the others (one code moves f by 0.64 % there: 2.1989 MHz at TRIM 144, 2.2130 MHz at 145).
 * **Benches slower on the extracted core.** The loop bench took 1625 s of analysis at ff_hot and
   1771 s at ss_cold on the extracted core (eight runs side by side), against about 1400 s on the
   schematic. Device evaluation is 76 % of the time (``rusage all`` of a 30 us oscillator run at
@@ -248,8 +250,9 @@ folders, unless they say otherwise.
   keepers (commit c25dff2, ``signoff sim ... trimsearch --corner tt --samples 5``) sample 2 runs
   through (0.04 %), and sample 1 stops in its fit deck (TRIM 16, -40 C, 19.37 us, "trouble with
   node x1.bit7") about 1 ns before a CLK fall, which is the restorer's flip of "Time step too
-  small at the restorer's flip" in a deck without the Icarus bridges. The row
-  calibrated_error_mismatch stands in ``signoff/pending``.
+  small at the restorer's flip" in a deck without the Icarus bridges. With the latch capacitors
+  samples 1 and 2 run through (0.27 and 0.16 %, ``signoff sim ... trimsearch --corner tt
+  --samples 2``, scratch folder); the capacitors add MIM devices, so the samples draw anew.
 * **Planted model fault not counted.** The first clean-clone run with the trim search judged
   ``fault_circuit_model`` on model_agreement. The fault was seen (model error 153 to 214 %,
   calibrated error 19 to 25 %), but signoff counts a fault only on a row that passes without it,
@@ -271,6 +274,9 @@ folders, unless they say otherwise.
   supply-pull fault's three corners run at once. The clean-clone run of b4ce3d6 then took
   28 min 11 s, with 1486 s for the specification check and 178 s for the faults, and the same
   figures as 9073dab.
+  With the restorer's latch capacitors the trim search runs through at ff_hot and
+  calibrated_error is met, but the entry stays out for the time alone: its 576 s of faults on top
+  of the present specification check would take CI past 30 minutes (``signoff/pending``).
 * **Model at ss_cold.** With the law f = F_REF (R / R(128))^-EXPONENT, R = R_FIXED + 255 - TRIM,
   fitted to TRIM 16, 80, 176 and 240, the model meets the extracted core within 0.18 % at tt and
   0.14 % at ff_hot but misses it by 3.56 % at TRIM 255 at ss_cold (0.54 % at 0, 0.62 % at 128).
@@ -288,6 +294,9 @@ folders, unless they say otherwise.
   - Separate weights for the upper string segments (bits 7, 6 and 5) on all eleven other codes:
     residuals of 0.6 to 2.9 %, so the missing share is not a segment weight either.
 
-  The row stays in signoff/pending with its figure. At ss_cold the trim search still lands at
+  With the restorer's latch capacitors (commit 7719904, ``signoff sim ... trimsearch --corner
+  ss_cold --samples 0``, scratch folder) the model misses by 3.52 % at TRIM 255 (0.51 % at 0,
+  0.61 % at 128), and the search lands at TRIM 165 with 0.63 % calibrated error. The row stays in
+  signoff/pending with its figure. At ss_cold the trim search still lands at
   TRIM 163 with 0.02 % calibrated error on the transistors, because the search error (0.15 %)
   is taken near 2.2 MHz, where the fit codes lie close.

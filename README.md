@@ -83,7 +83,7 @@ yet is listed in `signoff/pending`, which CI prints.
 | rstring | `cells/rstring.spice` | rppd units, lv NMOS switches | RT TRIM7..TRIM0 VSS |
 | rail | `cells/rail.spice` | hv NMOS, cap_cmim | VDD VSS IRAIL RAIL |
 | ring | `cells/ring.spice` | lv NMOS and PMOS, cap_cmim | RAIL VSS IRING OUTP OUTN |
-| restorer | `cells/restorer.spice` | lv NMOS and PMOS | VDDD VSS EN INP INN CLK |
+| restorer | `cells/restorer.spice` | lv NMOS and PMOS, cap_cmim | VDDD VSS EN INP INN CLK |
 | core | `cells/core.spice` | ref, rstring, ring | VDD VSS EN TRIM7..TRIM0 IRAIL RAIL OUTP OUTN |
 | osc | `cells/osc.spice` | core, rail, restorer | VDD VDDD VSS EN TRIM7..TRIM0 CLK |
 | tagclock_cal | `rtl/tagclock_cal.sv` | sg13g2_stdcell | CLK RSTN EN CAL TRIM[7:0] DONE |
@@ -136,4 +136,4 @@ make test    # measurement tests, then signoff run on both configurations, then 
 `bash .ci/run` installs what is missing and runs `make test`. `make characterise` runs the
 reference and ring characterisation at tt, and `make crossings` and `make mismatch` run the
 corner crossings and the mismatch samples of `doc/crossings.rst`. `make loop-timing` runs the loop
-at tt in three decks that differ from the main job in timing alone (`doc/failures.rst`).
+at tt in four decks that differ from the main job in timing alone (`doc/failures.rst`).
