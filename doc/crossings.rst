@@ -131,7 +131,8 @@ Mismatch
 --------
 
 ``make mismatch`` runs the drift and pull benches under ten fixed-seed mismatch samples at tt
-(``crossings/mismatch.toml``). All twenty runs ran through.
+(``crossings/mismatch.toml``). All twenty-two runs (the nominal run and ten samples of each bench)
+ran through.
 
 .. list-table::
    :header-rows: 1
@@ -142,9 +143,9 @@ Mismatch
      - Limit
    * - drift at TRIM 128
      - 0.37 %
-     - 2.41 % (sample 4)
+     - 2.38 % (sample 4)
      - 8 %
    * - supply pull at TRIM 128
      - 0.32 %
-     - 0.33 % (sample 10)
+     - 0.35 % (sample 10)
      - 3 %

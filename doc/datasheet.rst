@@ -131,11 +131,10 @@ high when RSTN or EN releases the search is not measured.
 Electrical characteristics
 --------------------------
 
-All figures in this table come from the CI run of commit b4ce3d6 (``bash .ci/run`` on a clean
-clone), whose figures are equal to those of the run of 9073dab. The columns are the three corners
-(tt 2.3 V, 1.2 V, 27 C; ss_cold 2.1 V, 1.08 V, -40 C, wcs passives; ff_hot 2.5 V, 1.32 V, 105 C,
-bcs passives). Transistor figures are extracted (core, with its coupling capacitors) with the
-rail and restorer schematic.
+All figures in this table come from the CI run of commit b66f6ef (``bash .ci/run`` on a clean
+clone). The columns are the three corners (tt 2.3 V, 1.2 V, 27 C; ss_cold 2.1 V, 1.08 V, -40 C,
+wcs passives; ff_hot 2.5 V, 1.32 V, 105 C, bcs passives). Transistor figures are extracted (core,
+with its coupling capacitors) with the rail and restorer schematic.
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +147,9 @@ rail and restorer schematic.
      - Source
    * - f at TRIM 128
      - 27 C, corner supplies (drift bench)
-     - 1.990 MHz
-     - 1.701 MHz
-     - 2.347 MHz
+     - 1.992 MHz
+     - 1.703 MHz
+     - 2.349 MHz
      - extracted
    * - f at TRIM 0, highest over -40, 27, 105 C
      - corner process and supplies (trim bench)
@@ -161,56 +160,56 @@ rail and restorer schematic.
    * - f at TRIM 255, lowest over -40, 27, 105 C
      - corner process and supplies (trim bench)
      - 5.255 MHz
-     - 4.544 MHz
-     - 6.261 MHz
+     - 4.550 MHz
+     - 6.260 MHz
      - extracted
    * - f at TRIM 0 and 255 under mismatch
      - ten fixed-seed samples at tt
-     - f(0) at most 1.205 MHz, f(255) at least 4.936 MHz
+     - f(0) at most 1.206 MHz, f(255) at least 4.937 MHz
      -
      -
      - extracted
    * - Calibrated error from 2.2 MHz
      - TRIM found by the search on the model, transistors (trimsearch)
-     - 0.18 % (TRIM 144)
-     - 0.27 % (TRIM 164)
-     - no figure: the fit deck stops (signoff/pending)
+     - 0.04 % (TRIM 144)
+     - 0.63 % (TRIM 165)
+     - 0.19 % (TRIM 119)
      - extracted
    * - Calibrated error under mismatch
      - five samples at tt (trimsearch)
-     - 0.04 to 0.52 % in samples 2 to 5; sample 1 stops (signoff/pending)
+     - 0.06 to 0.35 %
      -
      -
      - extracted
    * - Search error from 2.2 MHz
      - model with logic, at the code found (trimsearch)
-     - 0.19 %
-     - 0.41 %
-     - no figure
+     - 0.07 %
+     - 0.52 %
+     - 0.18 %
      - model
    * - Model error at TRIM 0, 128, 255
      - largest, against transistors (trimsearch); limit 0.5 %
-     - 0.13 %
-     - 3.56 %
-     - no figure
+     - 0.18 %
+     - 3.52 % (signoff/pending)
+     - 0.15 %
      - model
    * - Error after calibration, whole loop
      - transistors with the logic in ngspice (loop bench)
-     - 0.17 % (TRIM 144)
-     - 0.53 % (TRIM 165)
-     - 0.14 % (TRIM 119)
+     - 0.05 % (TRIM 144)
+     - 0.16 % (TRIM 164)
+     - 0.18 % (TRIM 119)
      - extracted
    * - First trim step settling to 0.1 %
      - TRIM 128 to 192 (loop bench); budget 5 us
-     - 6.88 us
-     - 6.22 us
-     - 9.48 us
+     - 6.56 us
+     - 6.21 us
+     - 9.47 us
      - extracted
    * - Supply pull at TRIM 128
      - VDD 2.1 to 2.5 V, VDDD 1.08 to 1.32 V (pull bench)
      - 0.32 %
-     - 0.41 %
-     - 0.25 %
+     - 0.40 %
+     - 0.26 %
      - extracted
    * - Supply pull, plain ring on VDDD
      - same bench (pull_plain)
@@ -221,14 +220,14 @@ rail and restorer schematic.
    * - Drift at TRIM 128
      - -40 to 105 C, relative to 27 C (drift bench)
      - 0.37 %
-     - 1.37 %
-     - 1.63 %
+     - 1.34 %
+     - 1.66 %
      - extracted
    * - Start-up error
      - from 40 us after a 10 us VDD ramp (start-up bench)
-     - 0.012 %
-     - 0.033 %
-     - 0.040 %
+     - 0.034 %
+     - 0.031 %
+     - 0.039 %
      - extracted
    * - Reference start-up to 5 %
      - worst of six cases: 10 us and 1 ms ramps, EN rising, an EN cycle, two brown-outs judged from VDD's return (refstart, core configuration)
@@ -237,16 +236,16 @@ rail and restorer schematic.
      - 4.12 us
      - extracted
    * - Supply current, VDD and VDDD
-     - at 2.2 MHz from TRIM 120 and 152 (current bench)
-     - 3.85 uA
+     - at 2.2 MHz from TRIM 120 and 152 (current bench); VDDD 0.59 and 0.64 uA of it
+     - 4.07 uA
      -
      -
      - extracted
    * - CLK edges, 10 to 90 %
      - restorer output, rise and fall (trim bench)
-     - 1.66 ns, 1.27 ns
-     - 1.42 ns, 1.48 ns
-     - 4.85 ns, 1.39 ns
+     - 1.51 ns, 1.36 ns
+     - 1.71 ns, 1.84 ns
+     - 1.51 ns, 1.52 ns
      - extracted
    * - Period jitter
      - not estimated yet (signoff/pending)
@@ -289,7 +288,6 @@ Core layout (204 x 84 um, drawn by ``layout/core.py``).
 .. image:: plots/core_layout.png
 
 The plots are drawn by ``scripts/plots.py`` from the run folders of a CI run
-(``python3 scripts/plots.py build/signoff/siltagclock/spec``). Those above come from the run of
-commit 25c73cd, on the extracted core with its coupling capacitors grounded and the restorer
-without its keepers, so they differ from the table by up to about 1 %. They were not redrawn from
-the run of b4ce3d6, because its trim search at ff_hot stops and leaves no fit to draw.
+(``python3 scripts/plots.py build/signoff/siltagclock/spec``). Those above come from the CI run of
+commit b66f6ef, the run of the table. The layout picture is drawn by ``layout/plot.py`` from the
+GDS that ``layout/core.py`` writes.

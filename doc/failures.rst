@@ -277,6 +277,15 @@ folders, unless they say otherwise.
   With the restorer's latch capacitors the trim search runs through at ff_hot and
   calibrated_error is met, but the entry stays out for the time alone: its 576 s of faults on top
   of the present specification check would take CI past 30 minutes (``signoff/pending``).
+
+  The clean-clone run of b66f6ef (latch capacitors) took 29 min 49 s: 1578 s for the
+  specification check and 175 s for the faults. The check grew by 92 s because the trim search
+  now runs through at ff_hot and in mismatch sample 1, where it used to stop after a few cases.
+  The margin to 30 minutes is 11 s. The whole run is bound by processor time (the drawn core's
+  configuration, with its DRC and three reference start-up decks, shares the eighth core), so any
+  new bench must be paid for by simulating less elsewhere. Not tried yet: ending the fit cases at
+  TRIM 176 and 240 at 14 us, as TRIM 255 already does, which first needs the same proof as for
+  TRIM 255 over the stored runs.
 * **Model at ss_cold.** With the law f = F_REF (R / R(128))^-EXPONENT, R = R_FIXED + 255 - TRIM,
   fitted to TRIM 16, 80, 176 and 240, the model meets the extracted core within 0.18 % at tt and
   0.14 % at ff_hot but misses it by 3.56 % at TRIM 255 at ss_cold (0.54 % at 0, 0.62 % at 128).

@@ -26,44 +26,48 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
 ## Results
 
 Figures from `bash .ci/run` on a clean clone (`signoff run` of both configurations, commit
-b4ce3d6; its figures are equal to those of the run of 9073dab). The core (ref, rstring and ring)
-is simulated from its extracted layout with its coupling capacitors kept; the rail and the
-restorer are schematic with estimated wire loads. `signoff/core.toml` ends SIGNOFF PASS and
-`signoff/siltagclock.toml` SIGNOFF OPEN: every failure stands in `signoff/pending`.
+b66f6ef). The core (ref, rstring and ring) is simulated from its extracted layout with its coupling
+capacitors kept; the rail and the restorer are schematic with estimated wire loads.
+`signoff/core.toml` ends SIGNOFF PASS and `signoff/siltagclock.toml` SIGNOFF OPEN: every failure
+stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, function: error after calibration (loop bench) | 1.5 % | 0.17 % (TRIM 144) | 0.53 % (TRIM 165) | 0.14 % (TRIM 119) |
-| calibrated_error: transistors at the code the model search found | 1.5 % | 0.18 % (TRIM 144) | 0.27 % (TRIM 164) | trim search stops (pending) |
-| calibrated_error_mismatch: five samples at tt | 1.5 % | 0.04 to 0.52 % in samples 2 to 5; sample 1 stops (pending) | | |
-| search: model with logic | 1 % | 0.19 % | 0.41 % | stops (pending) |
-| model_agreement: model against transistors at TRIM 0, 128, 255 | 0.5 % | 0.13 % | 3.56 % (pending) | stops (pending) |
+| function_typical, function: error after calibration (loop bench) | 1.5 % | 0.05 % (TRIM 144) | 0.16 % (TRIM 164) | 0.18 % (TRIM 119) |
+| calibrated_error: transistors at the code the model search found | 1.5 % | 0.04 % (TRIM 144) | 0.63 % (TRIM 165) | 0.19 % (TRIM 119) |
+| calibrated_error_mismatch: five samples at tt | 1.5 % | 0.06 to 0.35 % | | |
+| search: model with logic | 1 % | 0.07 % | 0.52 % | 0.18 % |
+| model_agreement: model against transistors at TRIM 0, 128, 255 | 0.5 % | 0.18 % | 3.52 % (pending) | 0.15 % |
 | trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.165 MHz | 1.017 MHz | 1.347 MHz |
-| trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 5.255 MHz | 4.544 MHz | 6.261 MHz |
-| supply_pull at TRIM 128 | 3 % | 0.32 % | 0.41 % | 0.25 % |
+| trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 5.255 MHz | 4.550 MHz | 6.260 MHz |
+| supply_pull at TRIM 128 | 3 % | 0.32 % | 0.40 % | 0.26 % |
 | supply_pull_plain_ring (stretch, plain ring on VDDD, schematic) | | 1.79 % | 1.35 % | 1.54 % |
-| drift at TRIM 128, -40 to 105 C | 8 % (4 % goal) | 0.37 % | 1.37 % | 1.63 % |
-| startup: worst error from 40 us on, after a 10 us ramp | 10 % | 0.012 % | 0.033 % | 0.040 % |
+| drift at TRIM 128, -40 to 105 C | 8 % (4 % goal) | 0.37 % | 1.34 % | 1.66 % |
+| startup: worst error from 40 us on, after a 10 us ramp | 10 % | 0.034 % | 0.031 % | 0.039 % |
 | reference_startup: worst settling of six cases (drawn core) | 20 us | 4.08 us | 4.12 us | 4.12 us |
-| supply_current at 2.2 MHz (TRIM 120 and 152) | 6 uA (tt) | 3.85 uA | | |
+| supply_current at 2.2 MHz (TRIM 120 and 152) | 6 uA (tt) | 4.07 uA | | |
 
 The logic rows are met: the self-checking bench reports 0 failures in fourteen cases, the reset
 test 0 unknown outputs, and the stock OpenROAD flow 0 violations with 4.50 ns setup and 0.117 ns
 hold slack at the slow and fast corners with a 5 % derate (40 ns clock). Under ten fixed-seed
-mismatch samples at tt, f(0) stays at or below 1.205 MHz and f(255) at or above 4.936 MHz.
+mismatch samples at tt, f(0) stays at or below 1.206 MHz and f(255) at or above 4.937 MHz.
 `fault_circuit` (the ring supplied from VDDD) fails supply_pull, `fault_logic` (the SAR decision
 on count[7]) fails the logic bench, and `fault_layout` (a shorted rstring unit) fails LVS. The
-model fault is left out while calibrated_error stands pending (`signoff/pending`). The jitter
-estimate (stretch) is not built yet.
+model fault is left out because its three trim searches would take CI past 30 minutes
+(`signoff/pending`). The jitter estimate (stretch) is not built yet.
 
-The trim search's fit deck at ff_hot and in tt mismatch sample 1, and a scratch loop deck with EN
-at 2.1 us, stop in ngspice with a time step too small as the restorer's latch flips within one
-5 ns step. The cause and three attempts are in `doc/failures.rst`.
+Every transient of CI, `make loop-timing`, `make crossings` and `make mismatch` runs through. The
+stops that ngspice made at the restorer's latch flip are cured
+by a 38 fF MIM capacitor on each latch node (`cells/restorer.spice`); the cause, the runs that
+show it (`scripts/stop_rate.py`: 4 stops in 108 shifted runs of the case that stopped, 0 after)
+and the loop at every corner and in four timing decks (`make loop-timing`) are in
+`doc/failures.rst`.
 
-In the run of b4ce3d6 the loop bench took 1283, 1277 and 1106 s of ngspice analysis at tt,
-ss_cold and ff_hot. CI took 28 min 11 s on 8 cores (21:35:31 to 22:03:42), with 1486 s for the
-specification check and 178 s for the planted faults; `signoff/core.toml` ran beside it on one
-core. The run of 9073dab, which still planted the model fault, took 33 min 53 s.
+In the run of b66f6ef the loop bench took 1333, 1376 and 1198 s of ngspice analysis at tt,
+ss_cold and ff_hot. CI took 29 min 49 s on 8 cores (00:18:10 to 00:47:59), with 1578 s for the
+specification check and 175 s for the planted faults; `signoff/core.toml` ran beside it on one
+core. The margin to 30 minutes is 11 s: the trim search now runs through at ff_hot and in every
+mismatch sample, where it used to stop early.
 
 The drawn core is 204 x 84 um, `core.area_um2` = 17147 (0.017 mm2 against 0.025 mm2), with zero
 DRC errors and an LVS match in `signoff/core.toml`. `layout/core.py` draws it from one module a
