@@ -26,8 +26,8 @@ XMN6 LATCHN LATCHP VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps
 XMN7 LATCHP LATCHN VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * LATCH CAPACITORS
-* Without them a latch node holds about 5 fF against 10 to 20 uS of loop gain, so the latch snaps
-* in about 0.5 ns, one tenth of the benches' 5 ns largest step, and ngspice meets the whole flip,
+* Without them a latch node holds about 5 fF against 10 to 20 uS of loop transconductance, so the
+* latch snaps in about 0.5 ns, one tenth of the benches' 5 ns largest step, and ngspice meets the flip,
 * the gate stage, the driver and the clock root inside one step (doc/failures.rst). With 38 fF
 * (1.5 fF/um2 over 25 um2) each latch edge follows its input over 7 to 20 ns, so the step control
 * sees it coming. They cost C V f = 2 x 38 fF x 1.2 V x 2.2 MHz = 0.2 uA from VDDD; the latch's

@@ -244,9 +244,10 @@ below with the run or test that covers it. Rows, benches and figures are those o
      - claims
      - R11's crossing and the skewed crossings predate the extracted core's present netlist, and
        the datasheet's plain-ring column put a maximum below a typical.
-     - ``make crossings`` and ``make mismatch`` rerun on the netlist with its coupling kept
-       (``doc/crossings.rst``, commit c25dff2). The datasheet's columns are now the three corners.
-       Open: the plots are not redrawn, because the trim search at ff_hot leaves no fit.
+     - ``make crossings`` and ``make mismatch`` rerun on the netlist with its coupling kept and
+       the restorer's latch capacitors (``doc/crossings.rst``, commit 7719904). The datasheet's
+       columns are now the three corners, and its plots are redrawn from the clean-clone run of
+       b66f6ef. Open for the next reference: the crossings and plots must follow it.
      - ``make crossings``, ``make mismatch``, ``doc/datasheet.rst``.
    * - R19
      - blocks function_typical
