@@ -283,9 +283,12 @@ folders, unless they say otherwise.
   now runs through at ff_hot and in mismatch sample 1, where it used to stop after a few cases.
   The margin to 30 minutes is 11 s. The whole run is bound by processor time (the drawn core's
   configuration, with its DRC and three reference start-up decks, shares the eighth core), so any
-  new bench must be paid for by simulating less elsewhere. Not tried yet: ending the fit cases at
-  TRIM 176 and 240 at 14 us, as TRIM 255 already does, which first needs the same proof as for
-  TRIM 255 over the stored runs.
+  new bench must be paid for by simulating less elsewhere. The trim search's fit cases at
+  TRIM 240 now end at 14 us and are measured over 8 to 14 us, as TRIM 255 already is: over the
+  stored fit runs at TRIM 240 (74 runs: every corner and sample of the clean-clone runs of
+  9073dab, b4ce3d6 and b66f6ef, and scratch trim searches; 26 of them on the present netlist), f over 8 to 14 us lies within 0.011 % of f over 14 to 22 us (0.010 % on the present
+  netlist). TRIM 176 misses that by up to 0.073 % and keeps 14 to 22 us. The two cases at
+  TRIM 240 were about half of each fit deck's analysis time.
 * **Model at ss_cold.** With the law f = F_REF (R / R(128))^-EXPONENT, R = R_FIXED + 255 - TRIM,
   fitted to TRIM 16, 80, 176 and 240, the model meets the extracted core within 0.18 % at tt and
   0.14 % at ff_hot but misses it by 3.56 % at TRIM 255 at ss_cold (0.54 % at 0, 0.62 % at 128).

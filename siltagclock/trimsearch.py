@@ -18,7 +18,9 @@ VDD_RANGE = (2.1, 2.5)
 # Codes of the fit; the model is judged at CHECK_CODES, which the fit never uses
 FIT_CODES = (16, 80, 176, 240)
 CHECK_CODES = (0, 128, 255)
-SHORT_CODES = (255,)  # settle within post.FAST_SETTLED
+# Codes that settle within post.FAST_SETTLED: TRIM 255 (144 trim runs), and TRIM 240, whose f over 8 to
+# 14 us lies within 0.011 % of f over 14 to 22 us in 74 stored fit runs (doc/failures.rst)
+SHORT_CODES = (240, 255)
 
 # EN rises at 2 us behind its buffer
 EN_RISE = 2.0e-6

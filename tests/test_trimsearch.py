@@ -35,6 +35,12 @@ def test_decks_of_one_run_share_the_circuit(tmp_path):
     assert "tran 5n 14u uic" in check and "tran 5n 22u uic" in check
 
 
+def test_fit_ends_only_the_proven_codes_early():
+    stops = {case.code: case.stop for case in trimsearch.fit_cases(TT)}
+    assert stops[240] == post.FAST_SETTLED[1]
+    assert all(stop == post.SETTLED[1] for code, stop in stops.items() if code != 240)
+
+
 # START DELAY
 
 def test_start_delay_ends_where_the_clock_holds_its_frequency(tmp_path):
