@@ -131,7 +131,7 @@ high when RSTN or EN releases the search is not measured.
 Electrical characteristics
 --------------------------
 
-All figures in this table come from the CI run of commit b66f6ef (``bash .ci/run`` on a clean
+All figures in this table come from the CI run of commit ca6891c (``bash .ci/run`` on a clean
 clone). The columns are the three corners (tt 2.3 V, 1.2 V, 27 C; ss_cold 2.1 V, 1.08 V, -40 C,
 wcs passives; ff_hot 2.5 V, 1.32 V, 105 C, bcs passives). Transistor figures are extracted (core,
 with its coupling capacitors) with the rail and restorer schematic.
@@ -189,7 +189,7 @@ with its coupling capacitors) with the rail and restorer schematic.
      - model
    * - Model error at TRIM 0, 128, 255
      - largest, against transistors (trimsearch); limit 0.5 %
-     - 0.18 %
+     - 0.17 %
      - 3.52 % (signoff/pending)
      - 0.15 %
      - model
@@ -289,5 +289,5 @@ Core layout (204 x 84 um, drawn by ``layout/core.py``).
 
 The plots are drawn by ``scripts/plots.py`` from the run folders of a CI run
 (``python3 scripts/plots.py build/signoff/siltagclock/spec``). Those above come from the CI run of
-commit b66f6ef, the run of the table. The layout picture is drawn by ``layout/plot.py`` from the
+commit ca6891c, the run of the table. The layout picture is drawn by ``layout/plot.py`` from the
 GDS that ``layout/core.py`` writes.

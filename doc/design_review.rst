@@ -247,7 +247,7 @@ below with the run or test that covers it. Rows, benches and figures are those o
      - ``make crossings`` and ``make mismatch`` rerun on the netlist with its coupling kept and
        the restorer's latch capacitors (``doc/crossings.rst``, commit 7719904). The datasheet's
        columns are now the three corners, and its plots are redrawn from the clean-clone run of
-       b66f6ef. Open for the next reference: the crossings and plots must follow it.
+       ca6891c. Open for the next reference: the crossings and plots must follow it.
      - ``make crossings``, ``make mismatch``, ``doc/datasheet.rst``.
    * - R19
      - blocks function_typical

@@ -286,9 +286,12 @@ folders, unless they say otherwise.
   new bench must be paid for by simulating less elsewhere. The trim search's fit cases at
   TRIM 240 now end at 14 us and are measured over 8 to 14 us, as TRIM 255 already is: over the
   stored fit runs at TRIM 240 (74 runs: every corner and sample of the clean-clone runs of
-  9073dab, b4ce3d6 and b66f6ef, and scratch trim searches; 26 of them on the present netlist), f over 8 to 14 us lies within 0.011 % of f over 14 to 22 us (0.010 % on the present
-  netlist). TRIM 176 misses that by up to 0.073 % and keeps 14 to 22 us. The two cases at
-  TRIM 240 were about half of each fit deck's analysis time.
+  9073dab, b4ce3d6 and b66f6ef, and scratch trim searches; 26 of them on the present netlist),
+  f over 8 to 14 us lies within 0.011 % of f over 14 to 22 us (0.010 % on the present netlist).
+  TRIM 176 misses that by up to 0.073 % and keeps 14 to 22 us. The two cases at TRIM 240 were
+  about half of each fit deck's analysis time. The clean-clone run of ca6891c then took
+  28 min 52 s (1522 s for the specification check, 179 s for the faults), with the same codes and
+  calibrated errors as b66f6ef and model errors within 0.02 % of its figures.
 * **Model at ss_cold.** With the law f = F_REF (R / R(128))^-EXPONENT, R = R_FIXED + 255 - TRIM,
   fitted to TRIM 16, 80, 176 and 240, the model meets the extracted core within 0.18 % at tt and
   0.14 % at ff_hot but misses it by 3.56 % at TRIM 255 at ss_cold (0.54 % at 0, 0.62 % at 128).

@@ -26,7 +26,7 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
 ## Results
 
 Figures from `bash .ci/run` on a clean clone (`signoff run` of both configurations, commit
-b66f6ef). The core (ref, rstring and ring) is simulated from its extracted layout with its coupling
+ca6891c). The core (ref, rstring and ring) is simulated from its extracted layout with its coupling
 capacitors kept; the rail and the restorer are schematic with estimated wire loads.
 `signoff/core.toml` ends SIGNOFF PASS and `signoff/siltagclock.toml` SIGNOFF OPEN: every failure
 stands in `signoff/pending`.
@@ -37,7 +37,7 @@ stands in `signoff/pending`.
 | calibrated_error: transistors at the code the model search found | 1.5 % | 0.04 % (TRIM 144) | 0.63 % (TRIM 165) | 0.19 % (TRIM 119) |
 | calibrated_error_mismatch: five samples at tt | 1.5 % | 0.06 to 0.35 % | | |
 | search: model with logic | 1 % | 0.07 % | 0.52 % | 0.18 % |
-| model_agreement: model against transistors at TRIM 0, 128, 255 | 0.5 % | 0.18 % | 3.52 % (pending) | 0.15 % |
+| model_agreement: model against transistors at TRIM 0, 128, 255 | 0.5 % | 0.17 % | 3.52 % (pending) | 0.15 % |
 | trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.165 MHz | 1.017 MHz | 1.347 MHz |
 | trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 5.255 MHz | 4.550 MHz | 6.260 MHz |
 | supply_pull at TRIM 128 | 3 % | 0.32 % | 0.40 % | 0.26 % |
@@ -63,11 +63,11 @@ show it (`scripts/stop_rate.py`: 4 stops in 108 shifted runs of the case that st
 and the loop at every corner and in four timing decks (`make loop-timing`) are in
 `doc/failures.rst`.
 
-In the run of b66f6ef the loop bench took 1333, 1376 and 1198 s of ngspice analysis at tt,
-ss_cold and ff_hot. CI took 29 min 49 s on 8 cores (00:18:10 to 00:47:59), with 1578 s for the
-specification check and 175 s for the planted faults; `signoff/core.toml` ran beside it on one
-core. The margin to 30 minutes is 11 s: the trim search now runs through at ff_hot and in every
-mismatch sample, where it used to stop early.
+In the run of ca6891c the loop bench took 1324, 1315 and 1192 s of ngspice analysis at tt,
+ss_cold and ff_hot. CI took 28 min 52 s on 8 cores (00:57:49 to 01:26:41), with 1522 s for the
+specification check and 179 s for the planted faults; `signoff/core.toml` ran beside it on one
+core. The run of b66f6ef, before the trim search's fit cases at TRIM 240 were ended at 14 us,
+took 29 min 49 s with the same figures but for the model's (`doc/failures.rst`).
 
 The drawn core is 204 x 84 um, `core.area_um2` = 17147 (0.017 mm2 against 0.025 mm2), with zero
 DRC errors and an LVS match in `signoff/core.toml`. `layout/core.py` draws it from one module a
