@@ -10,9 +10,7 @@ and counts the runs that stop. It reads a trim search's folder written by `signo
 """
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -63,17 +61,11 @@ def verdict(log, returncode):
 
 def one(folder, deck, k):
     """Run the deck with EN moved k steps; return (k, stop time or None, analysis seconds)."""
-    path = folder / f"k{k}.sp"
-    path.write_text(shifted(deck, k))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True,
-                          timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / f"k{k}.log").write_text(log)
+    code, log = spice.ngspice(shifted(deck, k), folder, f"k{k}")
     try:
-        return (k, *verdict(log, done.returncode))
+        return (k, *verdict(log, code))
     except RuntimeError as error:
-        raise RuntimeError(f"{error}: {path}") from None
+        raise RuntimeError(f"{error}: {folder / f'k{k}.sp'}") from None
 
 
 def main():

@@ -46,16 +46,23 @@ def spiceinit(folder):
     return folder
 
 
-def run(deck, folder, name="run", timeout=1800):
-    """Run a deck text in folder; return the log text. A non-zero exit or an error line raises."""
-    folder = spiceinit(folder)
+def ngspice(deck, folder, name="run", timeout=1800):
+    """Run a deck text in a folder that holds its .spiceinit; return the exit code and the log text, unjudged."""
+    folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    return done.returncode, log
+
+
+def run(deck, folder, name="run", timeout=1800):
+    """Run a deck text in folder; return the log text. A non-zero exit or an error line raises."""
+    folder = spiceinit(folder)
+    code, log = ngspice(deck, folder, name, timeout)
     bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed in {folder / name}.sp: {(bad or ['exit code %d' % done.returncode])[0]}")
+    if code != 0 or bad:
+        raise RuntimeError(f"ngspice failed in {folder / name}.sp: {(bad or ['exit code %d' % code])[0]}")
     return log
