@@ -145,7 +145,8 @@ Benches on the extracted core
 
   Runs that show it. ``scripts/stop_rate.py`` runs one case of a trim search's fit deck many
   times, moving EN's edge by 0.173 ps from one run to the next, and counts the stops (any change
-  of a deck moves a chaotic stop, so one run proves little):
+  of a deck moves a chaotic stop, so one run proves little). Every run is on the extracted core
+  with its coupling kept, the rail and restorer schematic:
 
   - ff_hot fit case TRIM 16, 2.5 V, -40 C, 108 runs: 4 stops (at 5.88, 12.59, 17.89 and
     18.64 us) on the netlist of b4ce3d6 (its clean-clone run's folder), 0 stops with the latch
@@ -285,7 +286,7 @@ folders, unless they say otherwise.
   configuration, with its DRC and three reference start-up decks, shares the eighth core), so any
   new bench must be paid for by simulating less elsewhere. The trim search's fit cases at
   TRIM 240 now end at 14 us and are measured over 8 to 14 us, as TRIM 255 already is: over the
-  stored fit runs at TRIM 240 (74 runs: every corner and sample of the clean-clone runs of
+  stored fit runs at TRIM 240 (extracted core) (74 runs: every corner and sample of the clean-clone runs of
   9073dab, b4ce3d6 and b66f6ef, and scratch trim searches; 26 of them on the present netlist),
   f over 8 to 14 us lies within 0.011 % of f over 14 to 22 us (0.010 % on the present netlist).
   TRIM 176 misses that by up to 0.073 % and keeps 14 to 22 us. The two cases at TRIM 240 were
