@@ -68,6 +68,9 @@ ss_cold and ff_hot. CI took 28 min 52 s on 8 cores (00:57:49 to 01:26:41), with 
 specification check and 179 s for the planted faults; `signoff/core.toml` ran beside it on one
 core. The run of b66f6ef, before the trim search's fit cases at TRIM 240 were ended at 14 us,
 took 29 min 49 s with the same figures but for the model's (`doc/failures.rst`).
+The run of 56860e5 (documents, and the scripts' ngspice call shared by `scripts/stop_rate.py`)
+gave the same figures in 28 min 20 s (01:29:37 to 01:57:57; 1512 s for the specification check,
+151 s for the faults).
 
 The drawn core is 204 x 84 um, `core.area_um2` = 17147 (0.017 mm2 against 0.025 mm2), with zero
 DRC errors and an LVS match in `signoff/core.toml`. `layout/core.py` draws it from one module a
