@@ -62,11 +62,19 @@ loop-timing: setup cosim layout
 # TESTS AND SIGN-OFF
 # The drawn core's configuration runs beside the long one on one of the eight cores, so that no
 # ngspice run waits for a core: the three loop runs, listed first, hold three of the other seven.
+# The reference's saturation margins follow on that core. No row of the specification reads them,
+# so signoff sim runs their bench at each corner and siltagclock.margins judges the 100 mV budget.
+MARGINS := $(BUILD)/margins
+
 test: setup cosim layout
 	$(PYTHON) -m pytest -q tests
-	signoff run -j 1 $(CORE) > $(BUILD)/core.signoff.log 2>&1 & core=$$!; \
+	rm -rf $(MARGINS); ( signoff run -j 1 $(CORE) > $(BUILD)/core.signoff.log 2>&1; core_status=$$?; \
+	  signoff sim -j 1 --out $(MARGINS) $(CONFIG) margins --corner tt,ss_cold,ff_hot > $(BUILD)/margins.log 2>&1 \
+	    && $(PYTHON) -m siltagclock.margins judge $(MARGINS) >> $(BUILD)/margins.log 2>&1; \
+	  margins_status=$$?; [ $$core_status -eq 0 ] && [ $$margins_status -eq 0 ] ) & core=$$!; \
 	signoff run -j 7 $(CONFIG); status=$$?; \
 	wait $$core; core_status=$$?; cat $(BUILD)/core.signoff.log; \
+	echo "--- reference margins"; cat $(BUILD)/margins.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	[ $$status -eq 0 ] && [ $$core_status -eq 0 ]
 

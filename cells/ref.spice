@@ -20,13 +20,19 @@ XMPC gate_n cascode_p drain_p2 VDD sg13_hv_pmos w=12u l=2u ng=1 as=4.8p ad=4.8p 
 * CASCODE BIAS
 * 0.1 uA at the mirror density
 XMPN cascode_n gate_p VDD VDD sg13_hv_pmos w=3.2u l=5u ng=1 as=1.28p ad=1.28p ps=7.2u pd=7.2u
-* XMNC over XMN1 densities, so XMN2 sees the drain voltage of XMN1
+* XMNC over XMNS2, which runs at a sixteenth of the XMN1 density, so drain2 sits at 0.41 to 0.76 V
+* rather than at V_GS of XMN1, and XMNC keeps its V_dsat and 0.1 V at TRIM 255, ss_cold, 2.1 V
 XMNS1 cascode_n cascode_n stack_n VSS sg13_hv_nmos w=2u l=5u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XMNS2 stack_n stack_n VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-* 0.1 uA at the XMN1 density
-XMNP cascode_p gate_n VSS VSS sg13_hv_nmos w=1u l=20u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-* gm/ID 3 at L 20u: 0.28 uA/um, leaves about 0.4 V across XMP2
-XMPB cascode_p cascode_p VDD VDD sg13_hv_pmos w=0.35u l=20u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
+XMNS2 stack_n stack_n VSS VSS sg13_hv_nmos w=4u l=5u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* copy of XMNS2, 0.1 uA. Mirrored from XMN1 it shared its 0.33 V of V_dsat at ss_cold, TRIM 255,
+* and fell out of saturation under cascode_p
+XMNP cascode_p stack_n VSS VSS sg13_hv_nmos w=4u l=5u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+* XMPC's density and body bias, so cascode_p follows V_SG of XMPC over the code range and the
+* mirror keeps the V_SG of XMPD across its drain
+XMPB cascode_p cascode_p cascode_s VDD sg13_hv_pmos w=2.4u l=2u ng=1 as=0.96p ad=0.96p ps=5.6u pd=5.6u
+* lv diode, 0.32 V (ff_hot, TRIM 0) to 0.66 V (ss_cold, TRIM 255): V_dsat of XMP2 and 0.1 V at
+* every code and corner. Its terminals stay within 0.7 V of VDD
+XMPD cascode_s cascode_s VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * OUTPUTS
 * IRAIL has no cascode because the rail stack sits near 1.75 V at ss_cold

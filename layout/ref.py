@@ -30,12 +30,12 @@ ROWS = {
     "nmos": {"y0": BASE + 6.8, "rail": ("VSS", BASE + 5.61, BASE + 6.11),
              "tracks": {"cascode_p": 0, "gate_n": 1, "stack_n": 2, "EN": 2, "cascode_n": 3,
                         "drain2": 4, "gate_p": 5, "disable": 6, "start_b": 7, "latch": 8, "en_b": 9}},
-    "mirror": {"y0": BASE + 13.1, "rail": ("VDD", BASE + 21.55, BASE + 22.05),
+    "mirror": {"y0": BASE + 13.1, "rail": ("VDD", BASE + 21.55, BASE + 22.0),
                "tracks": {"gate_p": 0, "drain_p2": 1, "ring_tap": 2, "IRAIL": 3, "gate_n": 4,
                           "IRING": 5, "cascode_p": 6}},
     "pmos": {"y0": BASE + 22.65, "rail": ("VDD", BASE + 27.25, BASE + 27.75),
              "tracks": {"gate_p": 0, "cascode_n": 1, "cascode_p": 2, "en_b": 3, "latch": 4,
-                        "disable": 5, "start_b": 6, "inject": 7, "gate_n": 8}},
+                        "disable": 5, "start_b": 6, "inject": 7, "cascode_s": 7, "gate_n": 8}},
 }
 WELL = (BASE + 12.45, BASE + 28.37)
 HEIGHT = BASE + 29.28
@@ -51,8 +51,8 @@ DEVICES = {
     "DN2": ("nmosHV", 5, 20, 1, "pair", 86.52, ["VSS", "VSS"], "VSS"),
 
     # cascode bias, cascode, latch and hold
-    "XMNP": ("nmosHV", 1, 20, 1, "nmos", 1.6, ["cascode_p", "VSS"], "gate_n"),
-    "XMNS2": ("nmosHV", 1, 20, 1, "nmos", 22.88, ["VSS", "stack_n"], "stack_n"),
+    "XMNP": ("nmosHV", 4, 5, 1, "nmos", 1.6, ["cascode_p", "VSS"], "stack_n"),
+    "XMNS2": ("nmosHV", 4, 5, 1, "nmos", 7.88, ["VSS", "stack_n"], "stack_n"),
     "XMNS1": ("nmosHV", 2, 5, 1, "nmos", 44.16, ["stack_n", "cascode_n"], "cascode_n"),
     "XMNC": ("nmosHV", 10, 5, 2, "nmos", 50.44, ["drain2", "gate_p", "drain2"], "cascode_n"),
     "XMND": ("nmosHV", 1, 0.45, 1, "nmos", 62.1, ["gate_n", "VSS"], "disable"),
@@ -76,7 +76,8 @@ DEVICES = {
     "DP2": ("pmosHV", 8, 5, 1, "mirror", 69.54, ["VDD", "VDD"], "VDD"),
 
     # cascode bias, enable latch, hold and start-up
-    "XMPB": ("pmosHV", 0.35, 20, 1, "pmos", 1.7, ["VDD", "cascode_p"], "cascode_p"),
+    "XMPB": ("pmosHV", 2.4, 2, 1, "pmos", 1.7, ["cascode_s", "cascode_p"], "cascode_p"),
+    "XMPD": ("pmos", 0.5, 4, 1, "pmos", 7.0, ["VDD", "cascode_s"], "cascode_s"),
     "XMPN": ("pmosHV", 3.2, 5, 1, "pmos", 22.98, ["VDD", "cascode_n"], "gate_p"),
     "XMPE": ("pmosHV", 0.6, 5, 1, "pmos", 29.26, ["VDD", "en_b"], "gate_p"),
     "XMPL": ("pmosHV", 0.5, 5, 1, "pmos", 35.54, ["en_b", "VDD"], "latch"),
@@ -102,6 +103,10 @@ SPINES = {
     "en_b": 73.4, "latch": 68.2, "disable": 66.5, "start_b": 104.9,
     "EN": 76.0, "IRAIL": 77.5, "VDD": 74.6,
 }
+
+# Opening in ThickGateOx over the thin-oxide diode XMPD, 0.35 um from its gate (TGO.d) and 0.3 um
+# over the mirror row's supply tap (TGO.a)
+TGO_HOLE = (5.3, ROWS["pmos"]["y0"] - 0.35, 13.7, ROWS["pmos"]["y0"] + 1.3)
 
 # MIM
 CAP_X, CAP_Y = 102.9, HEIGHT - 5.8   # MIM origin, the top right corner
@@ -204,12 +209,16 @@ def draw():
     ptap(cell, 1.25, rail_y0, WIDTH - 1.25, rail_y1)
     for x0, x1 in [(ring_inner - 0.1, 1.35), (WIDTH - 1.35, WIDTH - ring_inner + 0.1)]:
         rect(cell, "metal1", x0, rail_y0, x1, rail_y1)
-    nwell_right = max(d.right for d in devices.values() if d.kind == "pmosHV") + 0.7
+    nwell_right = max(d.right for d in devices.values() if d.kind.startswith("pmos")) + 0.7
     for row in ("mirror", "pmos"):
         _, y0, y1 = ROWS[row]["rail"]
         ntap(cell, 1.55, y0, nwell_right - 0.65, y1)
     rect(cell, "nwell", 0.9, WELL[0], nwell_right, WELL[1])
-    rect(cell, "thickgateox", 0.95, BASE - 0.52, WIDTH - 0.95, WELL[1])
+    x0, y0, x1, y1 = TGO_HOLE
+    rect(cell, "thickgateox", 0.95, BASE - 0.52, WIDTH - 0.95, y0)
+    rect(cell, "thickgateox", 0.95, y1, WIDTH - 0.95, WELL[1])
+    rect(cell, "thickgateox", 0.95, y0, x0, y1)
+    rect(cell, "thickgateox", x1, y0, WIDTH - 0.95, y1)
     for row in ("mirror", "pmos"):
         members = [d for d in devices.values() if d.row == row]
         top = max(d.y + d.height for d in members)
