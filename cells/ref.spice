@@ -53,6 +53,9 @@ XMPQ latch en_b VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.2p ad=0.2p ps=1.8u pd
 XMNQ latch en_b VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XMPO disable latch VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XMNO disable latch VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* gate capacitance on the latch node, so the latch turns over in tens of ns. With the few fF of its
+* gates alone it snapped inside one time step and stopped the reference start-up bench at ff_hot
+XMCL VSS latch VSS VSS sg13_hv_nmos w=5u l=5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
 
 * POWER-DOWN HOLD
 XMND gate_n disable VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u

@@ -41,6 +41,48 @@ Reference
   the drift bench gave 6.17 % (2.052 to 1.838 MHz). The section was cut to 31 units (38 %), and
   the drift bench gives 0.32 %. The reasoning is in ``doc/temperature.rst``.
 
+* **Cascode bias collapsed at high codes.** XMPB, the PMOS cascode bias, was a 0.35/20 um
+  square-law diode on the trimmed current, and the NMOS cascode bias stacked two diodes at the
+  XMN1 and XMNC densities. The margins bench (``signoff sim signoff/siltagclock.toml margins``,
+  extracted core of 56860e5, scratch folder) gave V_DS - V_dsat of -112 mV for XMPN, -106 mV for
+  XMPA, -35 mV for XMNP and -11 mV for XMNC at TRIM 255, VDD 2.1 V, ss_cold, while XMP2 and XMPR
+  kept 106 mV at TRIM 0. XMNS2 is now 4/5 um, a sixteenth of the XMN1 density, so drain2 sits at
+  0.41 to 0.76 V rather than at V_GS of XMN1, and XMNC and XMPN get the difference. XMNP copies
+  XMNS2, because mirrored from XMN1 it shared its 0.33 V of V_dsat. XMPB runs at XMPC's density
+  with its source on the lv diode XMPD, so XMP2's V_SD is XMPD's V_SG (0.32 to 0.66 V) at every
+  code. Tried first on the schematic (margins bench, three corners): an lv XMNS2 (XMN2 at -90 mV
+  at ff_hot), XMPB as one hv diode at L = 2 to 10 um (XMP2 in triode at TRIM 0, or 0.2 V more
+  than it needs at TRIM 255), and XMPB over XMPD with XMNP still on XMN1's gate (XMNP at 55 mV at
+  ss_cold against XMP2 at 120 mV at ff_hot, and a wider XMPB only traded one for the other).
+  Every device of the reference but XMPA now keeps at least 117 mV (next item).
+* **Time step too small when EN fell at ff_hot.** With the new cascode bias the reference start-up
+  bench stopped at ff_hot in its EN cycle, 0.93 us after EN fell (20.93 us, "trouble with node
+  en_pad"; ``signoff sim signoff/core.toml refstart --corner ff_hot``, extracted core). A copy of
+  that case with every node saved showed the enable latch at its turn-over there: en_b rising
+  through 0.96 V on XMPE's 19 nA, latch falling through 2.14 V, and the reference's gate lines
+  just starting to move. The latch nodes carried a few fF of gates, so the latch snapped inside
+  one time step, as the restorer's did ("Restorer" below). Moving the EN edge in 1.7 ns steps,
+  3 of 13 runs of the case stopped, and none of 13 with a 40 fF capacitor on the latch node (the
+  same with it on en_b or disable). XMCL, a 5/5 um hv NMOS gate on the latch node, is now drawn in
+  the NMOS row, and none of 13 runs stopped on the extracted core with it (scratch copies of the
+  case, ``/work/runs`` folders not kept).
+
+* **IRAIL mirror out of saturation at TRIM 255 and 2.1 V, three attempts.** XMPA feeds the rail's
+  gate stack without a cascode, and that stack climbs from 1.79 V at TRIM 128 to above 2.04 V at
+  TRIM 255 (ss_cold, 2.1 V), so XMPA keeps -105 mV at ss_cold, -69 mV at tt and +1 mV at ff_hot
+  there (margins bench, extracted core). Scratch runs of the margins bench, schematic, ss_cold:
+
+  - The bias above as drawn: -105 mV.
+  - XMA of the rail four times wider, so that the stack runs nearer weak inversion: +44 mV, but
+    IRAIL falls by 0.165 V at TRIM 128, which takes the rail and the ring's trip margin down
+    (the trip margin is already short of its budget, "Rail and ring" below).
+  - The PMOS mirror twice as wide for a lower V_dsat: -85 mV.
+
+  The stack still climbs 0.27 V over the upper half of the code range in the second attempt, so
+  the cure is either a narrower trim range (TRIM 255 runs at 4.55 MHz at ss_cold against the
+  2.9 MHz that trim_high asks) or a rail stack whose level does not follow the rail current. Both
+  are redesigns of the string or the rail, and the budget stays open in ``signoff/pending``.
+
 Rail and ring
 -------------
 

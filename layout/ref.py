@@ -53,6 +53,7 @@ DEVICES = {
     # cascode bias, cascode, latch and hold
     "XMNP": ("nmosHV", 4, 5, 1, "nmos", 1.6, ["cascode_p", "VSS"], "stack_n"),
     "XMNS2": ("nmosHV", 4, 5, 1, "nmos", 7.88, ["VSS", "stack_n"], "stack_n"),
+    "XMCL": ("nmosHV", 5, 5, 1, "nmos", 14.16, ["VSS", "VSS"], "latch"),
     "XMNS1": ("nmosHV", 2, 5, 1, "nmos", 44.16, ["stack_n", "cascode_n"], "cascode_n"),
     "XMNC": ("nmosHV", 10, 5, 2, "nmos", 50.44, ["drain2", "gate_p", "drain2"], "cascode_n"),
     "XMND": ("nmosHV", 1, 0.45, 1, "nmos", 62.1, ["gate_n", "VSS"], "disable"),
