@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
 module cal_lane #(
-    parameter real F_REF    = 2.0e6,
-    parameter real R_FIXED  = 110.0,
-    parameter real EXPONENT = 1.3
+    parameter real F_REF   = 2.0e6,
+    parameter real R_FIXED = 120.0,
+    parameter real I_SPEC  = 7.0e-4,
+    parameter real RAIL    = 0.43
 ) ();
 
   localparam real PULSE_NS = 116_000.0;
@@ -23,7 +24,8 @@ module cal_lane #(
   tagclock_osc #(
       .F_REF(F_REF),
       .R_FIXED(R_FIXED),
-      .EXPONENT(EXPONENT)
+      .I_SPEC(I_SPEC),
+      .RAIL(RAIL)
   ) osc (
       .VDD (vdd),
       .TEMP(temp),
@@ -213,10 +215,11 @@ module logic_tb;
   // Each law passes through three figures of the trim bench, extracted core: f at TRIM 128 and
   // 27 C, the highest f at TRIM 0 and the lowest f at TRIM 255 over temperature. In MHz, slow
   // (ss, ss_cold) 1.719, 1.026, 4.587, typical (tt) 2.010, 1.175, 5.300 and fast (ff, ff_hot)
-  // 2.368, 1.358, 6.311. R_FIXED and EXPONENT solve the two end ratios.
-  cal_lane #(.F_REF(1.719e6), .R_FIXED(89.48), .EXPONENT(1.1110)) slow ();
-  cal_lane #(.F_REF(2.010e6), .R_FIXED(104.71), .EXPONENT(1.2207)) typical ();
-  cal_lane #(.F_REF(2.368e6), .R_FIXED(112.86), .EXPONENT(1.3002)) fast ();
+  // 2.368, 1.358, 6.311. RAIL is 0.43, the rail's share of the swing on the extracted core at tt, and
+  // R_FIXED and I_SPEC solve the two end ratios.
+  cal_lane #(.F_REF(1.719e6), .R_FIXED(110.45), .I_SPEC(1.0826e-3)) slow ();
+  cal_lane #(.F_REF(2.010e6), .R_FIXED(123.59), .I_SPEC(7.3527e-4)) typical ();
+  cal_lane #(.F_REF(2.368e6), .R_FIXED(126.58), .I_SPEC(6.1194e-4)) fast ();
 
   localparam real GAP_NS = 20_000.0;
   localparam real GLITCH_NS = 100.0;

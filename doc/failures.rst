@@ -64,8 +64,8 @@ Reference
   one time step, as the restorer's did ("Restorer" below). Moving the EN edge in 1.7 ns steps,
   3 of 13 runs of the case stopped, and none of 13 with a 40 fF capacitor on the latch node (the
   same with it on en_b or disable). XMCL, a 5/5 um hv NMOS gate on the latch node, is now drawn in
-  the NMOS row, and none of 13 runs stopped on the extracted core with it (scratch copies of the
-  case, ``/work/runs`` folders not kept).
+  the NMOS row, and none of 13 runs of the case stopped on the extracted core with it (scratch
+  copies of the bench's deck).
 
 * **IRAIL mirror out of saturation at TRIM 255 and 2.1 V, three attempts.** XMPA feeds the rail's
   gate stack without a cascode, and that stack climbs from 1.79 V at TRIM 128 to above 2.04 V at
@@ -358,3 +358,36 @@ folders, unless they say otherwise.
   signoff/pending with its figure. At ss_cold the trim search still lands at
   TRIM 163 with 0.02 % calibrated error on the transistors, because the search error (0.15 %)
   is taken near 2.2 MHz, where the fit codes lie close.
+
+  The model now follows the reference's own law (README), fitted on TRIM 16, 64, 112, 176 and 240.
+  One scratch deck for each corner on the extracted core of the clean-clone run of 56860e5 ran 18
+  codes from TRIM 0 to 255 at the corner's supply and temperature, measured over the bench's
+  windows, and saved V(source2), V(RT) and the rail. At tt and ff_hot the model meets every code
+  within 0.21 % (TRIM 0, 128 and 255: 0.02, 0.05 and 0.21 % at tt, 0.03, 0.01 and 0.17 % at
+  ff_hot). At ss_cold the same law fitted on TRIM 16 to 208 meets TRIM 0 to 208 within 0.08 %,
+  TRIM 128 included, and the transistors then run 1.6, 6.3 and 12.6 % faster than the law at
+  TRIM 224, 240 and 255. The reference current (V(source2) - V(RT) across the rsil section) follows
+  the code smoothly to TRIM 255. The IRAIL mirror XMPA does not ("IRAIL mirror out of saturation
+  at TRIM 255 and 2.1 V" above). Its V_SD falls from 0.22 V at TRIM 176 to 0.14, 0.07 and
+  0.055 V at TRIM 208, 240 and 255, so IRAIL falls short of the reference current, the rail
+  stops near 1.11 V and the swing no longer grows with the current. Between 2.1 and 2.5 V TRIM 240
+  moves by 7.5 % and TRIM 255 by 14.7 % at ss_cold, against 0.15 % below TRIM 176. With TRIM 240
+  among the fit codes the model misses TRIM 255 by 2.2 % at ss_cold (0.13 % at 0, 0.22 % at 128),
+  and the trim search itself (``signoff sim ... trimsearch --corner ss_cold --samples 0``, scratch
+  folder) prints 0.14, 0.23 and 2.28 % with TRIM 164 found and 0.005 % calibrated error. The law is
+  left without a headroom term, so the row stays pending until XMPA keeps its saturation margin.
+
+  A second scratch deck for each corner ran the other end of VDD (2.1 V at tt) and the two other
+  temperatures. The model fitted on the trim search's ten cases meets them as follows (TRIM 0, 16,
+  112, 176, 240 and 255 at the other VDD, and TRIM 0, 16, 64, 112, 128, 176, 240 and 255 at each
+  temperature):
+
+  - tt: within 0.30 % at 2.1 V up to TRIM 240 and -4.3 % at TRIM 255 (XMPA's V_SD is 0.12 V
+    there), within 0.20 % at -40 C, and -0.62 to +1.79 % at 105 C.
+  - ss_cold: -5.1 to +5.6 % at 2.5 V, because VDD_PAIR takes up the shift of TRIM 240, within
+    0.79 % at 27 C up to TRIM 240 (-3.3 % at 255) and within 0.90 % at 105 C.
+  - ff_hot: within 0.24 % at 2.1 V, 0.51 % at -40 C and 0.70 % at 27 C.
+
+  The f-only fit cannot separate the pair's curvature from the ring's. The fitted inversion level
+  at TRIM 128 is about 60 (RAIL 0.8), while V(source2) read through the same pair law gives 12 at
+  tt and the ring's own law on the measured current gives RAIL 0.43.

@@ -16,7 +16,8 @@ TEMPS = (-40.0, 27.0, 105.0)
 VDD_RANGE = (2.1, 2.5)
 
 # Codes of the fit; the model is judged at CHECK_CODES, which the fit never uses
-FIT_CODES = (16, 80, 176, 240)
+FIT_CODES = (16, 64, 112, 176, 240)
+EDGE_CODES = (16, 240)  # at the other VDD and the first other temperature
 CHECK_CODES = (0, 128, 255)
 # Codes that settle within post.FAST_SETTLED: TRIM 255 (144 trim runs), and TRIM 240, whose f over 8 to
 # 14 us lies within 0.011 % of f over 14 to 22 us in 74 stored fit runs (doc/failures.rst)
@@ -36,24 +37,48 @@ CAL_FIRST_NS = 42000
 class Case:
     """One transient: TRIM, VDD and temperature, and how long it runs."""
 
-    def __init__(self, code, vdd, temp):
+    def __init__(self, code, vdd, temp, window=None):
         self.code, self.vdd, self.temp = int(code), float(vdd), float(temp)
         self.name = "case_" + post.case_name(self.code, self.vdd, self.temp)
-        self.window = post.FAST_SETTLED if self.code in SHORT_CODES else post.SETTLED
+        self.window = window or (post.FAST_SETTLED if self.code in SHORT_CODES else post.SETTLED)
 
     @property
     def stop(self):
         return self.window[1]
 
 
-def fit_cases(corner):
-    """Fit codes at the corner, one code at the other VDD, three runs at the other temperatures."""
-    other_vdd = VDD_RANGE[1] if corner.vdd < sum(VDD_RANGE) / 2 else VDD_RANGE[0]
-    first, second = [temp for temp in TEMPS if abs(temp - corner.temp) > 1]
+def fit_cases(corner, sample=False):
+    """Fit codes at the corner, and at a corner (not a mismatch sample) the supply and temperature cases."""
     cases = [Case(code, corner.vdd, corner.temp) for code in FIT_CODES]
-    cases.append(Case(FIT_CODES[2], other_vdd, corner.temp))
-    cases += [Case(FIT_CODES[0], corner.vdd, first), Case(FIT_CODES[-1], corner.vdd, first)]
-    cases.append(Case(FIT_CODES[1], corner.vdd, second))
+    if sample:
+        return cases
+    other_vdd = VDD_RANGE[0] if corner.vdd > sum(VDD_RANGE) / 2 else VDD_RANGE[1]
+    first, second = [temp for temp in TEMPS if abs(temp - corner.temp) > 1]
+    cases += [Case(code, other_vdd, corner.temp) for code in EDGE_CODES]
+    cases += [Case(code, corner.vdd, first) for code in EDGE_CODES]
+    cases.append(Case(FIT_CODES[2], corner.vdd, second))
+    return cases
+
+
+def check_cases(corner, code, sample=False):
+    """Transistor cases after the search: the code found, and at a corner the model's checks.
+
+    Every code at the corner's supply and temperature runs over the same settled window. The checks
+    of the supply and temperature terms take TRIM 0, 255 and the code found to each end of VDD and
+    temperature that the corner is not at. A mismatch sample's model is judged nowhere, so a sample
+    runs the code found alone.
+    """
+    if sample:
+        return [Case(code, corner.vdd, corner.temp, post.SETTLED)]
+    codes = [code] + [judged for judged in CHECK_CODES if judged != code]
+    cases = [Case(judged, corner.vdd, corner.temp, post.SETTLED) for judged in codes]
+    terms = list(dict.fromkeys((0, 255, code)))
+    for vdd in VDD_RANGE:
+        if abs(vdd - corner.vdd) > 1e-6:
+            cases += [Case(judged, vdd, corner.temp) for judged in terms]
+    for temp in (TEMPS[0], TEMPS[-1]):
+        if abs(temp - corner.temp) > 1:
+            cases += [Case(judged, corner.vdd, temp) for judged in terms]
     return cases
 
 
@@ -171,7 +196,9 @@ def run(folder, environ):
     seconds = 0.0
 
     # fit
-    cases = fit_cases(corner)
+    # A mismatch sample is searched at its corner's supply and temperature, so it runs the fit codes alone.
+    sample = bool(environ.get("SIGNOFF_SEED"))
+    cases = fit_cases(corner, sample=sample)
     measured, spent = simulate(folder / "fit", "fit", circuit_text, cases, corner)
     seconds += spent
     points = [(case.code, case.vdd, case.temp, measured[case.name]) for case in cases]
@@ -182,21 +209,28 @@ def run(folder, environ):
     # search on the model
     code, model_hz = search(folder / "search", parameters, corner)
 
-    # transistors at the code found and at the judged codes
-    codes = [code] + [judged for judged in CHECK_CODES if judged != code]
-    cases = [Case(judged, corner.vdd, corner.temp) for judged in codes]
+    # transistors at the code found and the model's checks
+    cases = check_cases(corner, code, sample)
     measured, spent = simulate(folder / "check", "check", circuit_text, cases, corner)
     seconds += spent
-    transistor = {case.code: measured[case.name] for case in cases}
-    model_errors = [measure.error_pct(fit.frequency(parameters, judged, corner.vdd, corner.temp), transistor[judged])
-                    for judged in CHECK_CODES]
+
+    def error(case):
+        return measure.error_pct(fit.frequency(parameters, case.code, case.vdd, case.temp), measured[case.name])
 
     yield "trim_found", code
     yield "search_error_pct", measure.error_pct(model_hz, post.TARGET_HZ)
-    yield "calibrated_error_pct", measure.error_pct(transistor[code], post.TARGET_HZ)
-    yield "model_error_pct", max(model_errors)
-    for judged, error in zip(CHECK_CODES, model_errors):
-        yield f"model_error_{judged}_pct", error
+    yield "calibrated_error_pct", measure.error_pct(measured[cases[0].name], post.TARGET_HZ)
+    if not sample:
+        at_corner = {case.code: case for case in cases if case.vdd == corner.vdd and case.temp == corner.temp}
+        yield "model_error_pct", max(error(at_corner[judged]) for judged in CHECK_CODES)
+        for judged in CHECK_CODES:
+            yield f"model_error_{judged}_pct", error(at_corner[judged])
+        supply = [case for case in cases if case.vdd != corner.vdd]
+        heat = [case for case in cases if case.temp != corner.temp]
+        yield "model_error_vdd_pct", max(error(case) for case in supply)
+        yield "model_error_temp_pct", max(error(case) for case in heat)
+        for case in supply + heat:
+            yield f"model_error_{case.name[5:]}_pct", error(case)
     yield "analysis_s", seconds
 
 

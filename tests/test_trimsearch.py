@@ -1,7 +1,8 @@
 import pytest
 
-from siltagclock import measure, post, trimsearch
+from siltagclock import fit, measure, post, trimsearch
 
+from test_fit import KNOWN
 from waves import clock_rows
 
 TT = post.Corner({"SIGNOFF_VDD": "2.3", "SIGNOFF_VDDD": "1.2", "SIGNOFF_TEMP": "27"})
@@ -21,9 +22,85 @@ def write_case(path, law, stop=22e-6):
 def test_fit_cases_avoid_the_judged_codes(corner):
     cases = trimsearch.fit_cases(corner)
     assert not {case.code for case in cases} & set(trimsearch.CHECK_CODES)
-    assert len({case.name for case in cases}) == len(cases) == 8
+    assert len({case.name for case in cases}) == len(cases) == 10
     assert {case.temp for case in cases} == set(trimsearch.TEMPS)
-    assert {case.vdd for case in cases} == {corner.vdd, 2.5 if corner.vdd < 2.3 else 2.1}
+    assert {case.vdd for case in cases} == {corner.vdd, 2.1 if corner.vdd > 2.3 else 2.5}
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_a_mismatch_sample_runs_the_fit_codes_at_its_corner(corner):
+    cases = trimsearch.fit_cases(corner, sample=True)
+    assert [case.code for case in cases] == list(trimsearch.FIT_CODES)
+    assert {(case.vdd, case.temp) for case in cases} == {(corner.vdd, corner.temp)}
+
+
+FF = post.Corner({"SIGNOFF_VDD": "2.5", "SIGNOFF_VDDD": "1.32", "SIGNOFF_TEMP": "105"})
+
+
+@pytest.mark.parametrize("corner, supplies, temps", [(TT, {2.1, 2.5}, {-40.0, 105.0}), (SS, {2.5}, {105.0}),
+                                                     (FF, {2.1}, {-40.0})])
+def test_check_cases_take_the_terms_to_each_other_end(corner, supplies, temps):
+    cases = trimsearch.check_cases(corner, 150)
+    assert cases[0].name == post_name(150, corner.vdd, corner.temp)
+    nominal = [case for case in cases if (case.vdd, case.temp) == (corner.vdd, corner.temp)]
+    assert [case.code for case in nominal] == [150, 0, 128, 255]
+    assert {case.window for case in nominal} == {post.SETTLED}
+    others = [case for case in cases if case not in nominal]
+    assert {case.vdd for case in others if case.vdd != corner.vdd} == supplies
+    assert {case.temp for case in others if case.temp != corner.temp} == temps
+    assert all((case.vdd == corner.vdd) != (case.temp == corner.temp) for case in others)
+    assert sorted(case.code for case in others) == sorted([0, 255, 150] * (len(supplies) + len(temps)))
+    assert len({case.name for case in cases}) == len(cases)
+
+
+def test_check_cases_of_a_judged_code_hold_no_repeat():
+    cases = trimsearch.check_cases(TT, 255)
+    assert [case.code for case in cases[:3]] == [255, 0, 128]
+    assert len({case.name for case in cases}) == len(cases) == 3 + 2 * 4
+
+
+def test_a_mismatch_sample_checks_the_code_found_alone():
+    assert [case.name for case in trimsearch.check_cases(TT, 150, sample=True)] == [post_name(150, 2.3, 27)]
+
+
+def post_name(code, vdd, temp):
+    return "case_" + post.case_name(code, vdd, temp)
+
+
+TT_ENVIRON = {"SIGNOFF_VDD": "2.3", "SIGNOFF_VDDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_HEADER": "h",
+              "SIGNOFF_NETLIST": "n", "SIGNOFF_SEED": ""}
+
+
+def transistors_on_a_known_law(monkeypatch, off=None):
+    """run() with the transistors replaced by a known law, off by a factor in the named cases."""
+    off = off or {}
+
+    def simulate(folder, title, circuit_text, cases, corner):
+        return {case.name: fit.frequency(KNOWN, case.code, case.vdd, case.temp) * off.get(case.name, 1.0)
+                for case in cases}, 1.0
+
+    monkeypatch.setattr(trimsearch, "simulate", simulate)
+    monkeypatch.setattr(trimsearch, "circuit", lambda header, netlist, corner: "")
+    monkeypatch.setattr(trimsearch, "start_delay", lambda folder, cases, measured: 4e-6)
+    monkeypatch.setattr(trimsearch, "search", lambda folder, found, corner: (150, 2.2e6))
+
+
+@pytest.mark.parametrize("worse", ["case_255_2p1_27", "case_0_2p3_m40"])
+def test_model_errors_take_the_worst_of_each_term(monkeypatch, tmp_path, worse):
+    other = "case_0_2p3_m40" if worse == "case_255_2p1_27" else "case_255_2p1_27"
+    transistors_on_a_known_law(monkeypatch, {worse: 1.02, other: 0.99})
+    figures = dict(trimsearch.run(tmp_path, TT_ENVIRON))
+    assert figures["model_error_pct"] == pytest.approx(0, abs=1e-3)
+    supply, heat = (2.0 / 1.02, 1.0 / 0.99) if worse == "case_255_2p1_27" else (1.0 / 0.99, 2.0 / 1.02)
+    assert figures["model_error_vdd_pct"] == pytest.approx(supply, rel=1e-3)
+    assert figures["model_error_temp_pct"] == pytest.approx(heat, rel=1e-3)
+    assert figures["calibrated_error_pct"] == pytest.approx(abs(fit.frequency(KNOWN, 150, 2.3, 27) / 2.2e6 - 1) * 100)
+
+
+def test_a_mismatch_sample_prints_no_model_error(monkeypatch, tmp_path):
+    transistors_on_a_known_law(monkeypatch)
+    figures = dict(trimsearch.run(tmp_path, dict(TT_ENVIRON, SIGNOFF_SEED="10001")))
+    assert set(figures) == {"trim_found", "search_error_pct", "calibrated_error_pct", "analysis_s"}
 
 
 def test_decks_of_one_run_share_the_circuit(tmp_path):

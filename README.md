@@ -100,12 +100,19 @@ yet is listed in `signoff/pending`, which CI prints.
 `plain_ring` is not part of the product. It is the usual current-starved ring, biased and powered
 from VDDD and sized for 2.2 MHz at tt, run through the same supply-pull bench for the datasheet.
 
-The model's frequency follows its equations: R = R_FIXED (1 + TC_FIXED dT) + (255 - TRIM) in
-string steps, f = F_REF (R / R(128))^-EXPONENT with first-order VDD and temperature terms and a
-second-order temperature term, and a start-up delay after EN. The trim search
-(`siltagclock/trimsearch.py`) fits it at each corner and mismatch sample to eight runs of the
-extracted core (`siltagclock/fit.py`, never at TRIM 0, 128 or 255), runs `tagclock_cal` on it in
-Icarus (`benches/search_tb.sv`) with eight 116 us CAL pulses, and then simulates the transistors at
+The model follows the reference's own equations. The resistor in string steps is
+R = R_FIXED (1 + TC_FIXED dT) + (255 - TRIM) (1 + TC_STEP dT), and the pair sets XMN1's inversion level
+i through i I_SPEC R = v(i) - v(i/K) + VDD_PAIR dV / U_T, with v(i) = 2 ln(exp(sqrt(i)) - 1), K = 2
+(XMN2 over XMN1), U_T as T and I_spec as T^0.5. The ring's period is its swing over the current,
+and the rail's share of the swing (RAIL) grows as the overdrive of the rail diodes, so
+f = F_REF x / (1 + RAIL (sqrt(x / mu) - 1)) with x the current over its value at TRIM 128 and mu
+the mobility, times a VDD term and first- and second-order temperature terms, after a start-up
+delay. The trim search (`siltagclock/trimsearch.py`) fits it (`siltagclock/fit.py`) at each
+corner to ten runs of the extracted core: TRIM 16, 64, 112, 176 and 240 at the corner, TRIM 16 and
+240 at the other end of VDD and at the first other temperature, and TRIM 112 at the last. A
+mismatch sample runs the five codes at its corner alone, and its supply and temperature terms stay
+at zero. The fit never uses TRIM 0, 128 or 255. The search then runs `tagclock_cal` on the model in
+Icarus (`benches/search_tb.sv`) with eight 116 us CAL pulses and simulates the transistors at
 the code found and at TRIM 0, 128 and 255. The logic has a self-checking bench around the model
 (`benches/logic_tb.sv`), a reset test (`benches/reset_tb.sv`) and the stock OpenROAD flow
 (`scripts/flow.py` with `flow/`).
