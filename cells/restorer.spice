@@ -2,8 +2,15 @@
 
 * INPUT PAIR
 * Vgs 0.8 V at L 0.5u: 94 A/m (88 A/m ss_cold), 28 uA against 2 uA of the latch load
-XMN1 LATCHN INP VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN2 LATCHP INN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN1 LATCHN INP SOURCEN VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN2 LATCHP INN SOURCEP VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ENABLE FOOT
+* EN low cuts the input pair. The taps of a stopped ring float and drift through the pair's
+* threshold for milliseconds, and each pass drew up to 3 uA of crowbar from VDDD through the
+* latch load. 1u at L 0.13u: under 30 mV at the pair's 28 uA
+XMN8 SOURCEN EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN9 SOURCEP EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INPUT-GATED SUPPLY
 * The ring taps spend tens of ns near their threshold, so each latch load is fed
@@ -47,5 +54,5 @@ XMP4 GATED EN VDDD VDDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1
 XMN5 CLK GATED VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP5 CLK GATED VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-xwires INP INN LATCHP LATCHN GATED CLK FEEDN FEEDP STACK VSS restorer_wires
+xwires INP INN LATCHP LATCHN GATED CLK FEEDN FEEDP STACK SOURCEN SOURCEP VSS restorer_wires
 .ends

@@ -8,20 +8,22 @@ C2 MID VSS 2f
 C3 RAIL VSS 20f
 .ends rail_wires
 
-.subckt restorer_wires INP INN LATCHP LATCHN GATED CLK FEEDN FEEDP STACK VSS
+.subckt restorer_wires INP INN LATCHP LATCHN GATED CLK FEEDN FEEDP STACK SOURCEN SOURCEP VSS
 C1 INP VSS 2f
 C2 INN VSS 2f
 C3 LATCHP VSS 2f
 C4 LATCHN VSS 2f
 C5 GATED VSS 1f
 C6 CLK VSS 10f
-* The series nodes (FEEDN, FEEDP, STACK) join two devices of different length that sit in
+* The series nodes (FEEDN, FEEDP, STACK, SOURCEN, SOURCEP) join two devices of different length that sit in
 * separate columns, about 2.5 um of Metal1 each. Magic's IHP rules give 0.085 fF/um to substrate
 * for a 0.16 um line, about 0.2 fF/um with its neighbours. Left at their 0.1 fF of junction, these
 * nodes stopped ngspice at the latch's flip (doc/failures.rst).
 C7 FEEDN VSS 0.5f
 C8 FEEDP VSS 0.5f
 C9 STACK VSS 0.5f
+C10 SOURCEN VSS 0.5f
+C11 SOURCEP VSS 0.5f
 .ends restorer_wires
 
 .subckt plain_ring_wires BIASN BIASP N1 N2 N3 N4 N5 GATED CLK VSS

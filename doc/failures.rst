@@ -264,6 +264,19 @@ Restorer
   of ns that a ring tap spends near threshold. Each latch PMOS is now fed through a series PMOS
   gated by the same input, and the restorer draws 0.19 uA at tt (0.56 uA at ff_hot) against a
   1.2 uA budget (restorer bench in scratch, 60 ns input edges).
+* **VDDD current with EN low never settled.** The current bench's EN-low case (EN falls at 22 us,
+  currents over 150 to 170 and 170 to 190 us, ``signoff sim ... current``, scratch folders) failed
+  its own settling check at tt on the new reference: the VDDD current read 16.9 and 60.8 nA in
+  the two windows. Once EN falls the reference stops, the ring loses its current and its taps
+  float, and they drift through the restorer's input threshold for milliseconds (the rail itself
+  falls only from 0.81 to 0.48 V in 2 ms at tt). Each pass drew a burst of up to 3.0 uA through
+  the input pair and the latch load, every few hundred microseconds, 0.33 uA on average from 150 us
+  to 2 ms at tt (scratch run). The earlier netlist passed only because its windows fell between
+  two bursts. EN now cuts the input pair at its sources (XMN8, XMN9), and the same bench gives
+  0.45 nA from VDDD with EN low at tt, 0.012 nA at ss_cold and 21 nA at ff_hot, with the running
+  current unchanged (4.09 uA at tt). The trim search's fit case at TRIM 16, 2.3 V and -40 C (tt)
+  with EN moved 0.173 ps a run ran through 48 times out of 48 with the new restorer
+  (``scripts/stop_rate.py``), so the two new series nodes bring no time-step stop there.
 * **Time reversal in the Icarus shim.** In the first full sign-off run the loop bench at ss_cold
   stopped at 839 us with ``time reversal ... in Icarus Shim VPI``, after ngspice cut back a step
   by 3e-14 s past a logic event. That deck gave d_cosim ``delay=200p`` and a 50 ns print step.

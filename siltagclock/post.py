@@ -11,7 +11,7 @@ TARGET_HZ = 2.2e6
 
 # Every oscillator case file holds the clock root, the restorer's CLK and both supplies
 COLUMNS = ["root", "clk", "vdd", "vddd"]
-CURRENT_COLUMNS = COLUMNS + ["ivdd", "ivddo"]
+CURRENT_COLUMNS = COLUMNS + ["ivdd", "ivddo", "en"]
 REFSTART_COLUMNS = ["vdd", "en", "iref"]
 
 # Cases each deck writes; a missing file fails the figure
@@ -19,6 +19,7 @@ TRIM_CODES = (0, 255)
 TRIM_TEMPS = (-40, 27, 105)
 PULL_VDD = (2.1, 2.3, 2.5)
 PULL_VDDD = (1.08, 1.2, 1.32)
+PULL_CODES = (0, 255)  # over PULL_VDD at the corner's VDDD
 DRIFT_TEMPS = (-40, 0, 27, 65, 105)
 CURRENT_CODES = (120, 152)
 
@@ -32,6 +33,14 @@ STARTUP_CHECK = (80e-6, 90e-6)
 STARTUP_FINAL = (90e-6, 100e-6)
 STARTUP_RUN = 4  # periods in each run judged after 40 us
 STARTUP_AGREE = 2e-3
+
+# EN-low case of the current bench: TRIM 128, EN falls at 22 us
+OFF_RUNNING = (14e-6, 21e-6)  # CLK must swing here, before EN falls
+# The taps of the stopped ring float and drift through the restorer's input thresholds, and while
+# one passes, the restorer draws up to 3 uA from VDDD. Such humps recur for milliseconds after EN
+# falls (scratch run to 2 ms at tt), so the case fails whenever one reaches into the windows.
+OFF_WINDOWS = ((150e-6, 170e-6), (170e-6, 190e-6))
+OFF_AGREE = 10e-9  # A on each rail, 0.17 % of the 6 uA budget
 
 # Tolerances of the case checks
 SUPPLY_TOLERANCE = 5e-3  # V
@@ -163,14 +172,41 @@ def trim(folder, corner):
     yield from edge_figures(edges)
 
 
-def pull(folder, corner):
-    found, edges = {}, []
-    check_temperatures(folder, {f"pull_{vdd:g}_{vddd:g}": corner.temp for vdd in PULL_VDD for vddd in PULL_VDDD})
+def sweep_cases(corner):
+    return {f"pull_{vdd:g}_{vddd:g}": corner.temp for vdd in PULL_VDD for vddd in PULL_VDDD}
+
+
+def supply_sweep(folder, edges):
+    """f at TRIM 128 over both rails, spread from the 2.3 V, 1.2 V case."""
+    found = {}
     for vdd in PULL_VDD:
         for vddd in PULL_VDDD:
             found[vdd, vddd] = settled_case(folder, f"pull_{vdd:g}_{vddd:g}", vdd, vddd, edges)
             yield f"f_{case_name(vdd, vddd)}_mhz", found[vdd, vddd] / 1e6
     yield "pull_pct", measure.spread_pct(found.values(), found[2.3, 1.2])
+
+
+def pull(folder, corner):
+    edges = []
+    codes = {f"pull_trim{code}_{vdd:g}": corner.temp for code in PULL_CODES for vdd in PULL_VDD}
+    check_temperatures(folder, {**sweep_cases(corner), **codes})
+    yield from supply_sweep(folder, edges)
+
+    # TRIM 0 AND 255 OVER VDD
+    for code in PULL_CODES:
+        found = {}
+        window = FAST_SETTLED if code == 255 else SETTLED
+        for vdd in PULL_VDD:
+            found[vdd] = settled_case(folder, f"pull_trim{code}_{vdd:g}", vdd, corner.vddd, edges, window)
+            yield f"f{code}_{case_name(vdd)}_mhz", found[vdd] / 1e6
+        yield f"pull_{code}_pct", measure.spread_pct(found.values(), found[2.3])
+    yield from edge_figures(edges)
+
+
+def pull_plain(folder, corner):
+    edges = []
+    check_temperatures(folder, sweep_cases(corner))
+    yield from supply_sweep(folder, edges)
     yield from edge_figures(edges)
 
 
@@ -204,13 +240,31 @@ def startup(folder, corner):
     yield from edge_figures([levels])
 
 
+def window_mean(data, name, window):
+    """Time average over the window, which the run must cover as window_values allows."""
+    window_values(data, name, window)
+    return measure.mean_over(data["time"], data[name], window[0], min(window[1], data["time"][-1]))
+
+
+def check_held(data, name, window, high, case):
+    """A logic signal must stay beyond its 90 % (high) or 10 % (low) level of VDDD over the whole window."""
+    supply = window_values(data, "vddd", window)
+    seen = window_values(data, name, window)
+    share = LEVEL_HIGH if high else LEVEL_LOW
+    wrong = [value / level for value, level in zip(seen, supply) if (value < share * level if high else value > share * level)]
+    if wrong:
+        state = "high" if high else "low"
+        raise measure.MeasureError(f"{case}: {name.upper()} is not held {state} from {window[0] * 1e6:g} to {window[1] * 1e6:g} us (at {wrong[0]:.0%} of VDDD)")
+
+
 def current(folder, corner):
-    check_temperatures(folder, {f"current_{code}": corner.temp for code in CURRENT_CODES})
+    check_temperatures(folder, {f"current_{case}": corner.temp for case in (*CURRENT_CODES, "off")})
     points = []
     for code in CURRENT_CODES:
         case = f"current_{code}"
         data = measure.read_wrdata(folder / f"{case}.txt", CURRENT_COLUMNS)
         check_supplies(data, SETTLED, corner.vdd, corner.vddd, case)
+        check_held(data, "en", SETTLED, True, case)
         clk_levels(data, SETTLED, case)
         level = (max(data["root"]) + min(data["root"])) / 2
         edges = measure.crossings(data["time"], data["root"], level, "rise", *SETTLED)
@@ -225,10 +279,34 @@ def current(folder, corner):
         yield f"ivdd_{code}_ua", ivdd * 1e6
         yield f"ivddd_{code}_ua", ivddd * 1e6
         points.append((frequency, ivdd + ivddd))
-    if not min(points)[0] <= TARGET_HZ <= max(points)[0]:
+    if min(points)[0] <= TARGET_HZ <= max(points)[0]:
+        yield "idd_ua", measure.interpolate_log(TARGET_HZ, points) * 1e6
+    else:
         print(f"note: TRIM {CURRENT_CODES[0]} and {CURRENT_CODES[1]} do not bracket 2.2 MHz here, so no current at 2.2 MHz is given")
-        return
-    yield "idd_ua", measure.interpolate_log(TARGET_HZ, points) * 1e6
+    yield from off_current(folder, corner)
+
+
+def off_current(folder, corner):
+    """Both supply currents with EN low, once the clock has run and stopped and the currents have settled."""
+    case = "current_off"
+    data = measure.read_wrdata(folder / f"{case}.txt", CURRENT_COLUMNS)
+    check_supplies(data, (OFF_RUNNING[0], OFF_WINDOWS[-1][1]), corner.vdd, corner.vddd, case)
+
+    # Running before EN falls
+    check_held(data, "en", OFF_RUNNING, True, case)
+    clk_levels(data, OFF_RUNNING, case)
+
+    # Stopped over the windows
+    stopped = (OFF_WINDOWS[0][0], OFF_WINDOWS[-1][1])
+    check_held(data, "en", stopped, False, case)
+    check_held(data, "clk", stopped, False, case)
+
+    found = [[-window_mean(data, name, window) for name in ("ivdd", "ivddo")] for window in OFF_WINDOWS]
+    for name, earlier, later in zip(("VDD", "VDDD"), found[0], found[-1]):
+        if abs(later - earlier) > OFF_AGREE:
+            raise measure.MeasureError(f"{case}: the {name} current still moves with EN low, {earlier * 1e6:.4g} uA over {OFF_WINDOWS[0][0] * 1e6:g} to {OFF_WINDOWS[0][1] * 1e6:g} us and {later * 1e6:.4g} uA over {OFF_WINDOWS[-1][0] * 1e6:g} to {OFF_WINDOWS[-1][1] * 1e6:g} us")
+    yield "ivdd_off_ua", found[-1][0] * 1e6
+    yield "ivddd_off_ua", found[-1][1] * 1e6
 
 
 def refstart_settling(time, current, running, moment, band=REFSTART_BAND):
@@ -290,7 +368,7 @@ def refstart(folder, corner):
     yield "settle_us", worst * 1e6
 
 
-BENCHES = {"trim": trim, "pull": pull, "drift": drift, "startup": startup, "current": current, "refstart": refstart}
+BENCHES = {"trim": trim, "pull": pull, "pull_plain": pull_plain, "drift": drift, "startup": startup, "current": current, "refstart": refstart}
 
 
 def main(argv=None, environ=None):

@@ -13,11 +13,11 @@ def corner(**changes):
     return post.Corner({**TT, **changes})
 
 
-def write_case(path, frequency, vdd=2.3, vddd=1.2, stop=32e-6, points=400, high=1.0, currents=None):
-    """A case file as the oscillator decks write it: clock root, restorer CLK, VDD and VDDD (and currents)."""
+def write_case(path, frequency, vdd=2.3, vddd=1.2, stop=32e-6, points=400, high=1.0, extra=()):
+    """A case file as the oscillator decks write it: clock root, restorer CLK, VDD and VDDD, then any extra columns."""
     lines = []
     for moment, level in clock_rows(frequency, stop, points, high=high):
-        values = [level * vddd, level * vddd, vdd, vddd] + list(currents or [])
+        values = [level * vddd, level * vddd, vdd, vddd] + list(extra)
         lines.append(" ".join(f"{moment:.12e} {value:.6g}" for value in values))
     path.write_text("\n".join(lines) + "\n")
 
@@ -112,12 +112,22 @@ def test_missing_case_fails(tmp_path):
 
 # SUPPLY PULL
 
-def pull_folder(folder, frequencies, wrong=None):
-    cases = [(vdd, vddd) for vdd in post.PULL_VDD for vddd in post.PULL_VDDD]
-    for (vdd, vddd), frequency in zip(cases, frequencies):
-        saved = (2.3, 1.2) if (vdd, vddd) == wrong else (vdd, vddd)
-        write_case(folder / f"pull_{vdd:g}_{vddd:g}.txt", frequency, *saved)
-    write_log(folder, {f"pull_{vdd:g}_{vddd:g}": 27 for vdd, vddd in cases})
+PULL_CODES = {0: (1.17e6, 1.19e6, 1.20e6), 255: (5.20e6, 5.30e6, 5.45e6)}
+
+
+def pull_folder(folder, frequencies, wrong=None, codes=None, vddd=1.2, temp=27, stops=None):
+    """The sweep at TRIM 128 and, unless codes is empty, TRIM 0 and 255 over VDD at the corner's VDDD."""
+    cases = [(vdd, logic) for vdd in post.PULL_VDD for logic in post.PULL_VDDD]
+    for (vdd, logic), frequency in zip(cases, frequencies):
+        saved = (2.3, 1.2) if (vdd, logic) == wrong else (vdd, logic)
+        write_case(folder / f"pull_{vdd:g}_{logic:g}.txt", frequency, *saved, stop=22e-6, points=200)
+    names = [f"pull_{vdd:g}_{logic:g}" for vdd, logic in cases]
+    stops = {0: 22e-6, 255: 14e-6, **(stops or {})}
+    for code, values in (PULL_CODES if codes is None else codes).items():
+        for vdd, frequency in zip(post.PULL_VDD, values):
+            write_case(folder / f"pull_trim{code}_{vdd:g}.txt", frequency, vdd, vddd, stop=stops[code], points=200)
+            names.append(f"pull_trim{code}_{vdd:g}")
+    write_log(folder, {name: temp for name in names})
 
 
 def test_pull_is_relative_to_the_middle_case(tmp_path):
@@ -134,6 +144,59 @@ def test_pull_worst_in_the_other_order(tmp_path):
 def test_pull_with_a_wrong_supply_fails(tmp_path):
     pull_folder(tmp_path, (2.0e6,) * 9, wrong=(2.1, 1.08))
     with pytest.raises(measure.MeasureError, match="pull_2.1_1.08"):
+        dict(post.pull(tmp_path, corner()))
+
+
+def test_pull_at_trim_0_and_255_is_relative_to_2p3_v(tmp_path):
+    # TRIM 0: 1.17 and 1.20 MHz about 1.19 MHz, 1.68 % (2.56 % against 1.17 MHz). TRIM 255: 5.20
+    # and 5.45 MHz about 5.30 MHz, 2.83 % (4.81 % against 5.20 MHz).
+    pull_folder(tmp_path, (2.0e6,) * 9)
+    found = dict(post.pull(tmp_path, corner()))
+    assert found["pull_0_pct"] == pytest.approx(1.681, abs=0.01)
+    assert found["pull_255_pct"] == pytest.approx(2.830, abs=0.01)
+    assert found["f0_2p1_mhz"] == pytest.approx(1.17, rel=2e-3)
+    assert found["f255_2p5_mhz"] == pytest.approx(5.45, rel=2e-3)
+    assert found["pull_pct"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_pull_at_trim_0_and_255_in_the_other_order(tmp_path):
+    pull_folder(tmp_path, (2.0e6,) * 9, codes={code: values[::-1] for code, values in PULL_CODES.items()})
+    found = dict(post.pull(tmp_path, corner()))
+    assert found["pull_0_pct"] == pytest.approx(1.681, abs=0.01)
+    assert found["pull_255_pct"] == pytest.approx(2.830, abs=0.01)
+
+
+def test_pull_codes_take_the_corner_vddd(tmp_path):
+    ss_cold = corner(SIGNOFF_VDD="2.1", SIGNOFF_VDDD="1.08", SIGNOFF_TEMP="-40")
+    pull_folder(tmp_path, (2.0e6,) * 9, vddd=1.08, temp=-40)
+    assert dict(post.pull(tmp_path, ss_cold))["pull_0_pct"] == pytest.approx(1.681, abs=0.01)
+
+
+def test_pull_codes_at_1p2_v_in_a_1p08_v_corner_fail(tmp_path):
+    pull_folder(tmp_path, (2.0e6,) * 9, temp=-40)
+    with pytest.raises(measure.MeasureError, match="pull_trim0_2.1: vddd"):
+        dict(post.pull(tmp_path, corner(SIGNOFF_VDD="2.1", SIGNOFF_VDDD="1.08", SIGNOFF_TEMP="-40")))
+
+
+def test_pull_without_a_code_case_fails(tmp_path):
+    pull_folder(tmp_path, (2.0e6,) * 9)
+    (tmp_path / "pull_trim255_2.5.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="pull_trim255_2.5"):
+        dict(post.pull(tmp_path, corner()))
+
+
+def test_pull_trim_0_ending_at_14_us_fails(tmp_path):
+    pull_folder(tmp_path, (2.0e6,) * 9, stops={0: 14e-6})
+    with pytest.raises(measure.MeasureError, match="not the window"):
+        dict(post.pull(tmp_path, corner()))
+
+
+def test_plain_ring_pull_needs_no_codes(tmp_path):
+    pull_folder(tmp_path, (1.96e6, 1.98e6, 2.0e6, 1.99e6, 2.0e6, 2.01e6, 2.0e6, 2.02e6, 2.03e6), codes={})
+    found = dict(post.pull_plain(tmp_path, corner()))
+    assert found["pull_pct"] == pytest.approx(2.0, abs=0.02)
+    assert "pull_0_pct" not in found
+    with pytest.raises(measure.MeasureError, match="pull_trim0"):
         dict(post.pull(tmp_path, corner()))
 
 
@@ -188,16 +251,45 @@ def test_stopped_clock_fails(tmp_path):
 
 # SUPPLY CURRENT
 
-def current_folder(folder, cases):
+def write_off(folder, fall=22e-6, stopped=(-0.05e-6, -0.02e-6), hump=1.5e-6, moving=None, clock_stops=True):
+    """The EN-low case: 2.2 MHz, -3 and -0.4 uA until EN falls, then `stopped` on VDD and VDDO.
+
+    VDDO carries `hump` for 100 us after the fall, as the restorer does while the ring's taps
+    drift, and `moving` = (column, amplitude) adds a decay with a 60 us time constant from the fall.
+    Once the clock has stopped, rows are 50 ns apart.
+    """
+    stop = 190e-6
+    clocked = fall is None or not clock_stops
+    rows = clock_rows(2.2e6, stop if clocked else fall, 100)
+    if not clocked:
+        rows = [row for row in rows if row[0] < fall] + [(fall + k * 50e-9, 0.0) for k in range(round((stop - fall) / 50e-9) + 1)]
+    lines = []
+    for moment, level in rows:
+        on = fall is None or moment < fall
+        currents = [-3.0e-6, -0.4e-6] if on else list(stopped)
+        if not on:
+            currents[1] -= hump if moment < fall + 100e-6 else 0.0
+            if moving:
+                currents[moving[0]] -= moving[1] * math.exp(-(moment - fall) / 60e-6)
+        values = [level * 1.2, level * 1.2, 2.3, 1.2] + currents + [1.2 if on else 0.0]
+        lines.append(" ".join(f"{moment:.12e} {value:.6g}" for value in values))
+    (folder / "current_off.txt").write_text("\n".join(lines) + "\n")
+
+
+def current_folder(folder, cases, **off):
     for code, (frequency, ivdd, ivddo) in cases.items():
-        write_case(folder / f"current_{code}.txt", frequency, points=100, currents=(ivdd, ivddo))
-    write_log(folder, {f"current_{code}": 27 for code in cases})
+        write_case(folder / f"current_{code}.txt", frequency, points=100, extra=(ivdd, ivddo, 1.2))
+    write_off(folder, **off)
+    write_log(folder, {f"current_{case}": 27 for case in (*cases, "off")})
+
+
+RUNNING = {120: (2.0e6, -3.0e-6, -0.4e-6), 152: (2.42e6, -3.63e-6, -0.484e-6)}
 
 
 def test_current_adds_both_rails_at_2p2_mhz(tmp_path):
     # ngspice gives source currents as negative. 3.0 + 0.4 uA at 2.0 MHz and 1.21 times that at
     # 2.42 MHz meet 2.2 MHz halfway in log axes, at 3.74 uA. A sign slip on VDDD would read 2.86 uA.
-    current_folder(tmp_path, {120: (2.0e6, -3.0e-6, -0.4e-6), 152: (2.42e6, -3.63e-6, -0.484e-6)})
+    current_folder(tmp_path, RUNNING)
     found = dict(post.current(tmp_path, corner()))
     assert found["idd_ua"] == pytest.approx(3.74, rel=2e-3)
     assert found["ivdd_120_ua"] == pytest.approx(3.0, rel=1e-3)
@@ -205,13 +297,81 @@ def test_current_adds_both_rails_at_2p2_mhz(tmp_path):
 
 
 def test_current_in_the_other_order(tmp_path):
-    current_folder(tmp_path, {120: (2.42e6, -3.63e-6, -0.484e-6), 152: (2.0e6, -3.0e-6, -0.4e-6)})
+    current_folder(tmp_path, {120: RUNNING[152], 152: RUNNING[120]})
     assert dict(post.current(tmp_path, corner()))["idd_ua"] == pytest.approx(3.74, rel=2e-3)
 
 
 def test_current_without_a_bracket_gives_no_figure(tmp_path):
     current_folder(tmp_path, {120: (1.8e6, -3.0e-6, -0.4e-6), 152: (2.0e6, -3.3e-6, -0.44e-6)})
-    assert "idd_ua" not in dict(post.current(tmp_path, corner()))
+    found = dict(post.current(tmp_path, corner()))
+    assert "idd_ua" not in found
+    assert found["ivdd_off_ua"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_off_current_is_known(tmp_path):
+    # 0.05 uA on VDD and 0.02 uA on VDDO, read after the 1.5 uA hump on VDDO has passed
+    current_folder(tmp_path, RUNNING)
+    found = dict(post.current(tmp_path, corner()))
+    assert found["ivdd_off_ua"] == pytest.approx(0.05, rel=1e-3)
+    assert found["ivddd_off_ua"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_off_current_with_the_rails_the_other_way_round(tmp_path):
+    current_folder(tmp_path, RUNNING, stopped=(-0.02e-6, -0.05e-6))
+    found = dict(post.current(tmp_path, corner()))
+    assert found["ivdd_off_ua"] == pytest.approx(0.02, rel=1e-3)
+    assert found["ivddd_off_ua"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_off_case_missing_fails(tmp_path):
+    current_folder(tmp_path, RUNNING)
+    (tmp_path / "current_off.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="current_off"):
+        dict(post.current(tmp_path, corner()))
+
+
+def test_off_case_whose_en_never_fell_fails(tmp_path):
+    current_folder(tmp_path, RUNNING, fall=None)
+    with pytest.raises(measure.MeasureError, match="EN is not held low"):
+        dict(post.current(tmp_path, corner()))
+
+
+def test_off_case_whose_clock_runs_on_fails(tmp_path):
+    current_folder(tmp_path, RUNNING, clock_stops=False)
+    with pytest.raises(measure.MeasureError, match="CLK is not held low"):
+        dict(post.current(tmp_path, corner()))
+
+
+def test_off_case_that_never_ran_fails(tmp_path):
+    # EN falls at 5 us, before the running window
+    current_folder(tmp_path, RUNNING, fall=5e-6)
+    with pytest.raises(measure.MeasureError, match="EN is not held high"):
+        dict(post.current(tmp_path, corner()))
+
+
+@pytest.mark.parametrize("column, rail", [(0, "VDD"), (1, "VDDD")])
+def test_off_current_that_still_moves_fails(tmp_path, column, rail):
+    # 1 uA decaying with 60 us from the fall: 101 nA over the first window, 72 nA over the second
+    current_folder(tmp_path, RUNNING, moving=(column, 1e-6))
+    with pytest.raises(measure.MeasureError, match=f"the {rail} current still moves"):
+        dict(post.current(tmp_path, corner()))
+
+
+def test_off_case_ending_early_fails(tmp_path):
+    current_folder(tmp_path, RUNNING)
+    rows = (tmp_path / "current_off.txt").read_text().splitlines()
+    (tmp_path / "current_off.txt").write_text("\n".join(rows[: len(rows) * 3 // 4]) + "\n")
+    with pytest.raises(measure.MeasureError, match="not the window"):
+        dict(post.current(tmp_path, corner()))
+
+
+def test_off_case_with_a_garbled_row_fails(tmp_path):
+    current_folder(tmp_path, RUNNING)
+    rows = (tmp_path / "current_off.txt").read_text().splitlines()
+    rows[4000] = rows[4000].rsplit(" ", 1)[0] + " nan?"
+    (tmp_path / "current_off.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.MeasureError, match="current_off.txt:4001"):
+        dict(post.current(tmp_path, corner()))
 
 
 # REFERENCE START-UP
