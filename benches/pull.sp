@@ -1,4 +1,4 @@
-* supply pull: CLK at TRIM 128 over VDD 2.1 to 2.5 V and VDDD 1.08 to 1.32 V, and at TRIM 0 and 255 over VDD
+* supply pull: CLK at TRIM 128 over VDD 2.1 to 2.5 V and VDDD 1.08 to 1.32 V
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -20,29 +20,6 @@ x1 vdd vddd vddd 0 enin clkroot osc_fixture trim={trim}
 .control
 save v(clkroot) v(x1.clk) v(vdd) v(vddd)
 
-* TRIM 0 AND 255 AT THE CORNER'S VDDD
-* These cases run first because alterparam holds across resets, and the sweep below moves vddd
-* off the value that signoff gives the corner.
-foreach code 0 255
-  alterparam trim=$code
-  foreach supply 2.1 2.3 2.5
-    alterparam vdd=$supply
-    reset
-    set name = "pull_trim{$code}_{$supply}.txt"
-    echo case pull_trim{$code}_{$supply}
-    * TRIM 255 settles within 14 us (post.FAST_SETTLED), TRIM 0 needs 22 us (post.SETTLED)
-    if $code = 255
-      tran 5n 14u uic
-    else
-      tran 5n 22u uic
-    end
-    rusage time
-    wrdata $name v(clkroot) v(x1.clk) v(vdd) v(vddd)
-  end
-end
-
-* BOTH RAILS AT TRIM 128
-alterparam trim=128
 foreach supply 2.1 2.3 2.5
   foreach logic 1.08 1.2 1.32
     alterparam vdd=$supply

@@ -348,6 +348,18 @@ folders, unless they say otherwise.
   about half of each fit deck's analysis time. The clean-clone run of ca6891c then took
   28 min 52 s (1522 s for the specification check, 179 s for the faults), with the same codes and
   calibrated errors as b66f6ef and model errors within 0.02 % of its figures.
+* **Sign-off at 35 minutes.** With the model's supply and temperature checks and the pull at
+  TRIM 0 and 255 as six more cases of the pull bench, the clean-clone run of 3967271 took 35 min
+  0 s (1715 s for the specification check, 341 s for the faults). The pull bench took 423 to 445 s
+  of analysis at each corner against 190 to 216 s before, and the ring-on-VDDD fault, judged on
+  supply_pull, runs that bench at three corners in the faults step. The pull at TRIM 0 and 255 now
+  comes from the trim search's own check cases, which already held TRIM 0 and 255 at the other
+  supplies (two cases at 2.3 V are added at ss_cold and ff_hot), and the pull bench is back to its
+  nine cases. The fixture's eight kit inverters on TRIM were idle in every bench that uses it, and
+  are now voltage copies of VDDD or VSS: the trim bench at tt and ss_cold and the drift bench at tt
+  (``signoff sim``, scratch folders, extracted core) gave the same frequencies within 0.008 % and
+  took 152, 140 and 96 s of analysis against 185, 163 and 128 s in that CI run. The loop bench
+  keeps its real logic cells.
 * **Model at ss_cold.** With the law f = F_REF (R / R(128))^-EXPONENT, R = R_FIXED + 255 - TRIM,
   fitted to TRIM 16, 80, 176 and 240, the model meets the extracted core within 0.18 % at tt and
   0.14 % at ff_hot but misses it by 3.56 % at TRIM 255 at ss_cold (0.54 % at 0, 0.62 % at 128).

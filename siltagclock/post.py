@@ -19,7 +19,6 @@ TRIM_CODES = (0, 255)
 TRIM_TEMPS = (-40, 27, 105)
 PULL_VDD = (2.1, 2.3, 2.5)
 PULL_VDDD = (1.08, 1.2, 1.32)
-PULL_CODES = (0, 255)  # over PULL_VDD at the corner's VDDD
 DRIFT_TEMPS = (-40, 0, 27, 65, 105)
 CURRENT_CODES = (120, 152)
 
@@ -188,23 +187,6 @@ def supply_sweep(folder, edges):
 
 def pull(folder, corner):
     edges = []
-    codes = {f"pull_trim{code}_{vdd:g}": corner.temp for code in PULL_CODES for vdd in PULL_VDD}
-    check_temperatures(folder, {**sweep_cases(corner), **codes})
-    yield from supply_sweep(folder, edges)
-
-    # TRIM 0 AND 255 OVER VDD
-    for code in PULL_CODES:
-        found = {}
-        window = FAST_SETTLED if code == 255 else SETTLED
-        for vdd in PULL_VDD:
-            found[vdd] = settled_case(folder, f"pull_trim{code}_{vdd:g}", vdd, corner.vddd, edges, window)
-            yield f"f{code}_{case_name(vdd)}_mhz", found[vdd] / 1e6
-        yield f"pull_{code}_pct", measure.spread_pct(found.values(), found[2.3])
-    yield from edge_figures(edges)
-
-
-def pull_plain(folder, corner):
-    edges = []
     check_temperatures(folder, sweep_cases(corner))
     yield from supply_sweep(folder, edges)
     yield from edge_figures(edges)
@@ -368,7 +350,7 @@ def refstart(folder, corner):
     yield "settle_us", worst * 1e6
 
 
-BENCHES = {"trim": trim, "pull": pull, "pull_plain": pull_plain, "drift": drift, "startup": startup, "current": current, "refstart": refstart}
+BENCHES = {"trim": trim, "pull": pull, "drift": drift, "startup": startup, "current": current, "refstart": refstart}
 
 
 def main(argv=None, environ=None):

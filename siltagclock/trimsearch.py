@@ -64,16 +64,17 @@ def check_cases(corner, code, sample=False):
     """Transistor cases after the search: the code found, and at a corner the model's checks.
 
     Every code at the corner's supply and temperature runs over the same settled window. The checks
-    of the supply and temperature terms take TRIM 0, 255 and the code found to each end of VDD and
-    temperature that the corner is not at. A mismatch sample's model is judged nowhere, so a sample
-    runs the code found alone.
+    of the supply and temperature terms take TRIM 0, 255 and the code found to each point of the
+    supply pull's VDD (2.1, 2.3, 2.5 V) and each end of temperature that the corner is not at, so the
+    same cases give the pull at TRIM 0 and 255. A mismatch sample's model is judged nowhere, so a
+    sample runs the code found alone.
     """
     if sample:
         return [Case(code, corner.vdd, corner.temp, post.SETTLED)]
     codes = [code] + [judged for judged in CHECK_CODES if judged != code]
     cases = [Case(judged, corner.vdd, corner.temp, post.SETTLED) for judged in codes]
     terms = list(dict.fromkeys((0, 255, code)))
-    for vdd in VDD_RANGE:
+    for vdd in post.PULL_VDD:
         if abs(vdd - corner.vdd) > 1e-6:
             cases += [Case(judged, vdd, corner.temp) for judged in terms]
     for temp in (TEMPS[0], TEMPS[-1]):
@@ -231,6 +232,13 @@ def run(folder, environ):
         yield "model_error_temp_pct", max(error(case) for case in heat)
         for case in supply + heat:
             yield f"model_error_{case.name[5:]}_pct", error(case)
+
+        # supply pull at the ends of the code range, at the corner's VDDD and temperature
+        for judged in (0, 255):
+            over = {case.vdd: measured[case.name] for case in cases if case.code == judged and case.temp == corner.temp}
+            if sorted(over) != sorted(post.PULL_VDD):
+                raise measure.MeasureError(f"TRIM {judged} ran at {sorted(over)} V, the pull needs {post.PULL_VDD}")
+            yield f"pull_{judged}_pct", measure.spread_pct(over.values(), over[2.3])
     yield "analysis_s", seconds
 
 

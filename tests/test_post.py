@@ -112,22 +112,12 @@ def test_missing_case_fails(tmp_path):
 
 # SUPPLY PULL
 
-PULL_CODES = {0: (1.17e6, 1.19e6, 1.20e6), 255: (5.20e6, 5.30e6, 5.45e6)}
-
-
-def pull_folder(folder, frequencies, wrong=None, codes=None, vddd=1.2, temp=27, stops=None):
-    """The sweep at TRIM 128 and, unless codes is empty, TRIM 0 and 255 over VDD at the corner's VDDD."""
+def pull_folder(folder, frequencies, wrong=None):
     cases = [(vdd, logic) for vdd in post.PULL_VDD for logic in post.PULL_VDDD]
     for (vdd, logic), frequency in zip(cases, frequencies):
         saved = (2.3, 1.2) if (vdd, logic) == wrong else (vdd, logic)
         write_case(folder / f"pull_{vdd:g}_{logic:g}.txt", frequency, *saved, stop=22e-6, points=200)
-    names = [f"pull_{vdd:g}_{logic:g}" for vdd, logic in cases]
-    stops = {0: 22e-6, 255: 14e-6, **(stops or {})}
-    for code, values in (PULL_CODES if codes is None else codes).items():
-        for vdd, frequency in zip(post.PULL_VDD, values):
-            write_case(folder / f"pull_trim{code}_{vdd:g}.txt", frequency, vdd, vddd, stop=stops[code], points=200)
-            names.append(f"pull_trim{code}_{vdd:g}")
-    write_log(folder, {name: temp for name in names})
+    write_log(folder, {f"pull_{vdd:g}_{logic:g}": 27 for vdd, logic in cases})
 
 
 def test_pull_is_relative_to_the_middle_case(tmp_path):
@@ -144,59 +134,6 @@ def test_pull_worst_in_the_other_order(tmp_path):
 def test_pull_with_a_wrong_supply_fails(tmp_path):
     pull_folder(tmp_path, (2.0e6,) * 9, wrong=(2.1, 1.08))
     with pytest.raises(measure.MeasureError, match="pull_2.1_1.08"):
-        dict(post.pull(tmp_path, corner()))
-
-
-def test_pull_at_trim_0_and_255_is_relative_to_2p3_v(tmp_path):
-    # TRIM 0: 1.17 and 1.20 MHz about 1.19 MHz, 1.68 % (2.56 % against 1.17 MHz). TRIM 255: 5.20
-    # and 5.45 MHz about 5.30 MHz, 2.83 % (4.81 % against 5.20 MHz).
-    pull_folder(tmp_path, (2.0e6,) * 9)
-    found = dict(post.pull(tmp_path, corner()))
-    assert found["pull_0_pct"] == pytest.approx(1.681, abs=0.01)
-    assert found["pull_255_pct"] == pytest.approx(2.830, abs=0.01)
-    assert found["f0_2p1_mhz"] == pytest.approx(1.17, rel=2e-3)
-    assert found["f255_2p5_mhz"] == pytest.approx(5.45, rel=2e-3)
-    assert found["pull_pct"] == pytest.approx(0.0, abs=0.02)
-
-
-def test_pull_at_trim_0_and_255_in_the_other_order(tmp_path):
-    pull_folder(tmp_path, (2.0e6,) * 9, codes={code: values[::-1] for code, values in PULL_CODES.items()})
-    found = dict(post.pull(tmp_path, corner()))
-    assert found["pull_0_pct"] == pytest.approx(1.681, abs=0.01)
-    assert found["pull_255_pct"] == pytest.approx(2.830, abs=0.01)
-
-
-def test_pull_codes_take_the_corner_vddd(tmp_path):
-    ss_cold = corner(SIGNOFF_VDD="2.1", SIGNOFF_VDDD="1.08", SIGNOFF_TEMP="-40")
-    pull_folder(tmp_path, (2.0e6,) * 9, vddd=1.08, temp=-40)
-    assert dict(post.pull(tmp_path, ss_cold))["pull_0_pct"] == pytest.approx(1.681, abs=0.01)
-
-
-def test_pull_codes_at_1p2_v_in_a_1p08_v_corner_fail(tmp_path):
-    pull_folder(tmp_path, (2.0e6,) * 9, temp=-40)
-    with pytest.raises(measure.MeasureError, match="pull_trim0_2.1: vddd"):
-        dict(post.pull(tmp_path, corner(SIGNOFF_VDD="2.1", SIGNOFF_VDDD="1.08", SIGNOFF_TEMP="-40")))
-
-
-def test_pull_without_a_code_case_fails(tmp_path):
-    pull_folder(tmp_path, (2.0e6,) * 9)
-    (tmp_path / "pull_trim255_2.5.txt").unlink()
-    with pytest.raises(measure.MeasureError, match="pull_trim255_2.5"):
-        dict(post.pull(tmp_path, corner()))
-
-
-def test_pull_trim_0_ending_at_14_us_fails(tmp_path):
-    pull_folder(tmp_path, (2.0e6,) * 9, stops={0: 14e-6})
-    with pytest.raises(measure.MeasureError, match="not the window"):
-        dict(post.pull(tmp_path, corner()))
-
-
-def test_plain_ring_pull_needs_no_codes(tmp_path):
-    pull_folder(tmp_path, (1.96e6, 1.98e6, 2.0e6, 1.99e6, 2.0e6, 2.01e6, 2.0e6, 2.02e6, 2.03e6), codes={})
-    found = dict(post.pull_plain(tmp_path, corner()))
-    assert found["pull_pct"] == pytest.approx(2.0, abs=0.02)
-    assert "pull_0_pct" not in found
-    with pytest.raises(measure.MeasureError, match="pull_trim0"):
         dict(post.pull(tmp_path, corner()))
 
 

@@ -37,8 +37,8 @@ def test_a_mismatch_sample_runs_the_fit_codes_at_its_corner(corner):
 FF = post.Corner({"SIGNOFF_VDD": "2.5", "SIGNOFF_VDDD": "1.32", "SIGNOFF_TEMP": "105"})
 
 
-@pytest.mark.parametrize("corner, supplies, temps", [(TT, {2.1, 2.5}, {-40.0, 105.0}), (SS, {2.5}, {105.0}),
-                                                     (FF, {2.1}, {-40.0})])
+@pytest.mark.parametrize("corner, supplies, temps", [(TT, {2.1, 2.5}, {-40.0, 105.0}), (SS, {2.3, 2.5}, {105.0}),
+                                                     (FF, {2.1, 2.3}, {-40.0})])
 def test_check_cases_take_the_terms_to_each_other_end(corner, supplies, temps):
     cases = trimsearch.check_cases(corner, 150)
     assert cases[0].name == post_name(150, corner.vdd, corner.temp)
@@ -95,6 +95,20 @@ def test_model_errors_take_the_worst_of_each_term(monkeypatch, tmp_path, worse):
     assert figures["model_error_vdd_pct"] == pytest.approx(supply, rel=1e-3)
     assert figures["model_error_temp_pct"] == pytest.approx(heat, rel=1e-3)
     assert figures["calibrated_error_pct"] == pytest.approx(abs(fit.frequency(KNOWN, 150, 2.3, 27) / 2.2e6 - 1) * 100)
+
+
+@pytest.mark.parametrize("factors", [(0.98, 1.01), (1.01, 0.98)])
+def test_pull_at_the_code_ends_is_relative_to_2p3_v(monkeypatch, tmp_path, factors):
+    low, high = factors
+    transistors_on_a_known_law(monkeypatch, {"case_0_2p1_27": low, "case_0_2p5_27": high, "case_255_2p5_27": 1.03})
+
+    def law(vdd, code=0):
+        return fit.frequency(KNOWN, code, vdd, 27)
+    figures = dict(trimsearch.run(tmp_path, TT_ENVIRON))
+    expected = max(abs(law(2.1) * low / law(2.3) - 1), abs(law(2.5) * high / law(2.3) - 1)) * 100
+    assert figures["pull_0_pct"] == pytest.approx(expected, rel=1e-6)
+    expected = max(abs(law(2.1, 255) / law(2.3, 255) - 1), abs(law(2.5, 255) * 1.03 / law(2.3, 255) - 1)) * 100
+    assert figures["pull_255_pct"] == pytest.approx(expected, rel=1e-6)
 
 
 def test_a_mismatch_sample_prints_no_model_error(monkeypatch, tmp_path):

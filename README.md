@@ -113,7 +113,10 @@ corner to ten runs of the extracted core: TRIM 16, 64, 112, 176 and 240 at the c
 mismatch sample runs the five codes at its corner alone, and its supply and temperature terms stay
 at zero. The fit never uses TRIM 0, 128 or 255. The search then runs `tagclock_cal` on the model in
 Icarus (`benches/search_tb.sv`) with eight 116 us CAL pulses and simulates the transistors at
-the code found and at TRIM 0, 128 and 255. The logic has a self-checking bench around the model
+the code found. At a corner it also simulates TRIM 0, 128 and 255 over the same settled window
+(`model_error_pct`), and TRIM 0, 255 and the code found at each end of VDD and temperature that
+the corner is not at (`model_error_vdd_pct`, `model_error_temp_pct`). A mismatch sample's model is
+judged by no row, so a sample simulates the code found alone. The logic has a self-checking bench around the model
 (`benches/logic_tb.sv`), a reset test (`benches/reset_tb.sv`) and the stock OpenROAD flow
 (`scripts/flow.py` with `flow/`).
 
@@ -144,8 +147,13 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make loop    # calibration loop at typical: CLK before and after calibration, final TRIM
-make test    # measurement tests, then signoff run on both configurations, then signoff/pending
+make test    # measurement tests, signoff run on both configurations, reference margins, signoff/pending
 ```
+
+The reference's saturation margins (V_DS - V_dsat of each device of its branches, cascodes, bias
+and outputs at TRIM 0, 128 and 255 and VDD 2.1 and 2.5 V) are a budget of the architecture, not a
+row of the specification, so `make test` runs their bench (`siltagclock/margins.py`) at each
+corner with `signoff sim` and judges the 100 mV budget against `signoff/pending`.
 
 `bash .ci/run` installs what is missing and runs `make test`. `make characterise` runs the
 reference and ring characterisation at tt, and `make crossings` and `make mismatch` run the
