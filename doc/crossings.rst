@@ -8,7 +8,8 @@ each block's shortest bench was run once at each of them, outside CI, with ``mak
 Every figure here is from the extracted core, with its coupling capacitors kept and the
 restorer with its latch keepers and latch capacitors, and the rail and the restorer on their
 schematics, unless a row says schematic. The runs are ``make crossings`` and ``make mismatch`` on
-the netlist of commit 7719904, with
+the netlist of commit 0ab2d68 (the reference with its tracking cascode bias, the restorer with
+its enable foot, the fixture's TRIM bits as copies of VDDD), with
 trapezoidal integration, measured over 14 to 22 us (8 to 14 us for TRIM 255). The trim and drift
 benches sweep temperature themselves, so one corner covers -40, 27 and 105 C. No row failed at
 any crossing and every case ran through, so no block was mended and no crossing became a row of
@@ -26,16 +27,16 @@ Corner ``ff_bcs_hot_low``: ff MOS, bcs passives, 105 C, VDD 2.1 V, VDDD 1.08 V.
      - Figure
      - Limit
    * - trim
-     - f(0) at most 1.351 MHz, f(255) at least 6.209 MHz
+     - f(0) at most 1.344 MHz, f(255) at least 6.140 MHz
      - 1.7 MHz max, 2.9 MHz min
    * - drift
-     - 1.63 % (2.369 MHz at -40 C to 2.308 MHz at 105 C)
+     - 1.98 % (2.368 MHz at -40 C to 2.292 MHz at 105 C)
      - 8 %
    * - pull
      - 0.26 %
      - 3 %
    * - startup
-     - 0.043 %
+     - 0.041 %
      - 10 %
 
 Passives against transistors
@@ -53,13 +54,13 @@ the smallest IRING (``doc/temperature.rst``).
      - f(255) min
      - Drift at TRIM 128
    * - ff_wcs
-     - 0.979 MHz
-     - 4.264 MHz (at 105 C)
-     - 1.15 % (1.678 to 1.645 MHz)
+     - 0.976 MHz
+     - 4.224 MHz (at 105 C)
+     - 1.50 % (1.679 to 1.636 MHz)
    * - ss_bcs
-     - 1.420 MHz
-     - 6.815 MHz (at 105 C)
-     - 0.56 % (2.426 to 2.445 MHz)
+     - 1.417 MHz
+     - 6.753 MHz (at 105 C)
+     - 0.27 % (2.430 to 2.436 MHz)
 
 Skewed MOS at the low logic supply
 ----------------------------------
@@ -78,15 +79,15 @@ temperature (schematic ring and rail, ideal IRING and IRAIL of 0.5 uA).
      - CLK low, high (of VDDD)
      - CLK rise, fall (10 to 90 %)
    * - sf_low
-     - 1.125 MHz
-     - 5.235 MHz
+     - 1.121 MHz
+     - 5.181 MHz
      - 0.0 %, 100.1 %
-     - 1.36 ns, 1.48 ns
+     - 1.52 ns, 1.41 ns
    * - fs_low
-     - 1.215 MHz
-     - 5.371 MHz
-     - 0.0 %, 100.0 %
-     - 1.64 ns, 1.62 ns
+     - 1.212 MHz
+     - 5.330 MHz
+     - 0.0 %, 100.1 %
+     - 1.53 ns, 1.41 ns
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +123,11 @@ and the trim bench still meets both trim rows at fs_low and at ss_cold.
 Slow and cold at the high raw supply
 ------------------------------------
 
-Corner ``ss_cold_2v5``: the ss_cold corner with VDD raised to 2.5 V, where the reference's
-cascodes were expected to leave saturation above about TRIM 230. The trim bench gives f(0) at most
-1.016 MHz and f(255) at least 4.444 MHz (6.189 MHz at -40 C, 4.444 MHz at 105 C), well inside
-both trim rows. The VDD term at high codes belongs to the model's fit.
+Corner ``ss_cold_2v5``: the ss_cold corner with VDD raised to 2.5 V. The trim bench gives f(0) at
+most 1.015 MHz and f(255) at least 4.415 MHz (6.170 MHz at -40 C, 4.415 MHz at 105 C), well inside
+both trim rows. At -40 C, TRIM 255 runs at 6.170 MHz here against 7.233 MHz at 2.1 V (the trim
+bench of the same CI run): at 2.1 V the IRAIL output XMPA leaves saturation above TRIM 208, which
+is the 14.6 % pull at TRIM 255 that the trim search prints at ss_cold (``doc/failures.rst``).
 
 Mismatch
 --------
@@ -142,10 +144,10 @@ ran through.
      - Worst sample
      - Limit
    * - drift at TRIM 128
-     - 0.37 %
-     - 2.38 % (sample 4)
+     - 0.62 %
+     - 3.20 % (sample 4)
      - 8 %
    * - supply pull at TRIM 128
      - 0.32 %
-     - 0.35 % (sample 10)
+     - 0.37 % (sample 10)
      - 3 %

@@ -131,10 +131,10 @@ high when RSTN or EN releases the search is not measured.
 Electrical characteristics
 --------------------------
 
-All figures in this table come from the CI run of commit ca6891c (``bash .ci/run`` on a clean
-clone). The columns are the three corners (tt 2.3 V, 1.2 V, 27 C; ss_cold 2.1 V, 1.08 V, -40 C,
-wcs passives; ff_hot 2.5 V, 1.32 V, 105 C, bcs passives). Transistor figures are extracted (core,
-with its coupling capacitors) with the rail and restorer schematic.
+All figures in this table come from the CI run of commit 0ab2d68 (``bash .ci/run`` on a clean
+clone) unless a row names another run. The columns are the three corners (tt 2.3 V, 1.2 V, 27 C;
+ss_cold 2.1 V, 1.08 V, -40 C, wcs passives; ff_hot 2.5 V, 1.32 V, 105 C, bcs passives). Transistor
+figures are extracted (core, with its coupling capacitors) with the rail and restorer schematic.
 
 .. list-table::
    :header-rows: 1
@@ -147,69 +147,87 @@ with its coupling capacitors) with the rail and restorer schematic.
      - Source
    * - f at TRIM 128
      - 27 C, corner supplies (drift bench)
-     - 1.992 MHz
-     - 1.703 MHz
-     - 2.349 MHz
+     - 1.990 MHz
+     - 1.704 MHz
+     - 2.342 MHz
      - extracted
    * - f at TRIM 0, highest over -40, 27, 105 C
      - corner process and supplies (trim bench)
-     - 1.165 MHz
-     - 1.017 MHz
-     - 1.347 MHz
+     - 1.162 MHz
+     - 1.016 MHz
+     - 1.341 MHz
      - extracted
    * - f at TRIM 255, lowest over -40, 27, 105 C
      - corner process and supplies (trim bench)
-     - 5.255 MHz
-     - 4.550 MHz
-     - 6.260 MHz
+     - 5.211 MHz
+     - 4.516 MHz
+     - 6.188 MHz
      - extracted
    * - f at TRIM 0 and 255 under mismatch
      - ten fixed-seed samples at tt
-     - f(0) at most 1.206 MHz, f(255) at least 4.937 MHz
+     - f(0) at most 1.351 MHz, f(255) at least 5.026 MHz
      -
      -
      - extracted
    * - Calibrated error from 2.2 MHz
      - TRIM found by the search on the model, transistors (trimsearch)
-     - 0.04 % (TRIM 144)
-     - 0.63 % (TRIM 165)
-     - 0.19 % (TRIM 119)
+     - 0.43 % (TRIM 145)
+     - 0.002 % (TRIM 164)
+     - 0.57 % (TRIM 121)
      - extracted
    * - Calibrated error under mismatch
      - five samples at tt (trimsearch)
-     - 0.06 to 0.35 %
+     - 0.03 to 0.32 %
      -
      -
      - extracted
    * - Search error from 2.2 MHz
      - model with logic, at the code found (trimsearch)
-     - 0.07 %
-     - 0.52 %
-     - 0.18 %
+     - 0.47 %
+     - 0.0002 %
+     - 0.56 %
      - model
    * - Model error at TRIM 0, 128, 255
-     - largest, against transistors (trimsearch); limit 0.5 %
-     - 0.17 %
-     - 3.52 % (signoff/pending)
-     - 0.15 %
+     - largest, against transistors at the corner (trimsearch); limit 0.5 %
+     - 0.16 %
+     - 2.26 % (signoff/pending)
+     - 0.18 %
+     - model
+   * - Model error over supply
+     - TRIM 0, 255 and the code found at the VDD points the corner is not at (trimsearch)
+     - 4.65 % (TRIM 255, 2.1 V)
+     - 7.66 % (TRIM 255)
+     - 0.24 %
+     - model
+   * - Model error over temperature
+     - TRIM 0, 255 and the code found at the temperature ends the corner is not at (trimsearch)
+     - 1.74 % (TRIM 255, 105 C)
+     - 0.25 %
+     - 0.48 %
      - model
    * - Error after calibration, whole loop
      - transistors with the logic in ngspice (loop bench)
-     - 0.05 % (TRIM 144)
-     - 0.16 % (TRIM 164)
-     - 0.18 % (TRIM 119)
+     - 0.20 % (TRIM 144)
+     - 0.01 % (TRIM 164)
+     - 0.04 % (TRIM 120)
      - extracted
    * - First trim step settling to 0.1 %
      - TRIM 128 to 192 (loop bench); budget 5 us
-     - 6.56 us
-     - 6.21 us
-     - 9.47 us
+     - 6.25 us
+     - 6.20 us
+     - 8.95 us
      - extracted
    * - Supply pull at TRIM 128
      - VDD 2.1 to 2.5 V, VDDD 1.08 to 1.32 V (pull bench)
      - 0.32 %
      - 0.40 %
      - 0.26 %
+     - extracted
+   * - Supply pull at TRIM 0 and 255
+     - VDD 2.1 to 2.5 V at the corner's VDDD (trimsearch)
+     - 0.09 %, 5.17 %
+     - 0.07 %, 14.6 %
+     - 0.10 %, 0.55 %
      - extracted
    * - Supply pull, plain ring on VDDD
      - same bench (pull_plain)
@@ -219,33 +237,51 @@ with its coupling capacitors) with the rail and restorer schematic.
      - schematic
    * - Drift at TRIM 128
      - -40 to 105 C, relative to 27 C (drift bench)
-     - 0.37 %
-     - 1.34 %
-     - 1.66 %
+     - 0.62 %
+     - 1.03 %
+     - 2.00 %
      - extracted
    * - Start-up error
      - from 40 us after a 10 us VDD ramp (start-up bench)
-     - 0.034 %
-     - 0.031 %
-     - 0.039 %
+     - 0.037 %
+     - 0.043 %
+     - 0.047 %
      - extracted
    * - Reference start-up to 5 %
      - worst of six cases: 10 us and 1 ms ramps, EN rising, an EN cycle, two brown-outs judged from VDD's return (refstart, core configuration)
-     - 4.08 us
-     - 4.12 us
-     - 4.12 us
+     - 4.03 us
+     - 4.07 us
+     - 4.13 us
      - extracted
    * - Supply current, VDD and VDDD
      - at 2.2 MHz from TRIM 120 and 152 (current bench); VDDD 0.59 and 0.64 uA of it
-     - 4.07 uA
+     - 4.09 uA
      -
      -
      - extracted
+   * - Supply current with EN low, VDD and VDDD
+     - TRIM 128, 150 to 190 us after EN falls (current bench; ss_cold and ff_hot by signoff sim on commit 3967271)
+     - 0.31 nA, 0.45 nA
+     - 0.24 nA, 0.01 nA
+     - 39 nA, 21 nA
+     - extracted
+   * - Reference saturation margin, V_DS - V_dsat
+     - worst device at TRIM 0, 128, 255 and VDD 2.1, 2.5 V (margins bench); budget 100 mV
+     - -70 mV (XMPA, TRIM 255, 2.1 V)
+     - -106 mV (XMPA)
+     - +0.4 mV (XMPA)
+     - extracted
+   * - Same, every device but XMPA
+     -
+     - 274 mV
+     - 129 mV
+     - 117 mV
+     - extracted
    * - CLK edges, 10 to 90 %
      - restorer output, rise and fall (trim bench)
-     - 1.51 ns, 1.36 ns
-     - 1.71 ns, 1.84 ns
-     - 1.51 ns, 1.52 ns
+     - 1.68 ns, 1.70 ns
+     - 1.21 ns, 1.34 ns
+     - 1.16 ns, 1.69 ns
      - extracted
    * - Period jitter
      - not estimated yet (signoff/pending)
@@ -257,9 +293,9 @@ with its coupling capacitors) with the rail and restorer schematic.
 The logic, ``tagclock_cal``, goes through the stock OpenROAD flow (``scripts/flow.py``, same CI
 run): 148 cells and 2482 um2 of cell area, no routing or antenna violation, and worst slacks with
 a 5 % derate of 4.50 ns for setup (slow corner) and 0.117 ns for hold (fast corner) at a 40 ns
-clock period. The fastest CLK in that run is 8.93 MHz (TRIM 255 at -40 C, ff_hot, trim bench, 112 ns), so the
-period holds a margin of 2.8. Its self-checking bench reports no failure in fourteen cases and its
-reset test no unknown output.
+clock period. The fastest CLK in that run is 8.88 MHz (TRIM 255 at -40 C, ff_hot, trim bench,
+113 ns), so the period holds a margin of 2.8. Its self-checking bench reports no failure in
+fourteen cases and its reset test no unknown output.
 
 Plots
 -----
@@ -289,5 +325,5 @@ Core layout (204 x 84 um, drawn by ``layout/core.py``).
 
 The plots are drawn by ``scripts/plots.py`` from the run folders of a CI run
 (``python3 scripts/plots.py build/signoff/siltagclock/spec``). Those above come from the CI run of
-commit ca6891c, the run of the table. The layout picture is drawn by ``layout/plot.py`` from the
+commit 0ab2d68, the run of the table. The layout picture is drawn by ``layout/plot.py`` from the
 GDS that ``layout/core.py`` writes.

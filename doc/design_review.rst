@@ -209,27 +209,46 @@ below with the run or test that covers it. Rows, benches and figures are those o
        climbs from 1.20 V at TRIM 128 to 1.81 V at TRIM 255 (ss_cold, 2.1 V). XMNC then keeps
        0.15 V of V_DS and XMPC 0.37 V, short of the 100 mV saturation margin of the architecture,
        which was never measured or listed.
-     - Open. A cascode bias that tracks the cascoded devices over the code range, and a margin
-       bench on the extracted core at TRIM 0, 128 and 255, VDD 2.1 and 2.5 V and every corner.
-     - None yet. The budget stands in ``signoff/pending`` as ``cascode_margin``.
+     - XMNS2 runs at a sixteenth of the XMN1 density, XMNP copies XMNS2, and XMPB runs at XMPC's
+       density over the lv diode XMPD, so XMP2's V_SD is XMPD's V_SG at every code ("Cascode bias
+       collapsed at high codes" in doc/failures.rst). Every device of the reference keeps at least
+       117 mV at TRIM 0, 128 and 255, VDD 2.1 and 2.5 V and every corner, except XMPA, the
+       uncascoded IRAIL output, at TRIM 255 and 2.1 V, where the rail's gate stack leaves it less
+       than V_dsat + 0.1 V (three attempts in doc/failures.rst). The budget stays open.
+     - The margins bench (``siltagclock/margins.py``, extracted core, each corner), run by ``make
+       test`` and judged against the budget and ``signoff/pending`` (row ``cascode_margin``);
+       ``tests/test_margins.py``.
    * - R14
      - blocks model_agreement
      - One power law of R cannot follow a beta multiplier whose inversion level moves about
        tenfold over the code range, so a law fitted from TRIM 16 to 240 undershoots TRIM 255.
-     - Open. A model that follows the reference's own law, I R = U_T [v(i) - v(i/K)], fitted on at
-       least five codes.
-     - Row model_agreement, which stands in ``signoff/pending``.
+     - The model follows the pair's law, i I_SPEC R = v(i) - v(i/K) with K = 2, and the ring's
+       law on the resulting current, fitted on TRIM 16, 64, 112, 176 and 240 (README). It meets
+       TRIM 0, 128 and 255 within 0.18 % at tt and ff_hot. At ss_cold it misses TRIM 255 by
+       2.27 %, because XMPA (R13) leaves saturation above TRIM 208 at 2.1 V, and no law of the
+       reference follows that ("Model at ss_cold" in doc/failures.rst).
+     - ``tests/test_fit.py``: on a synthetic curve of the law a single power law misses TRIM 255 by
+       more than 0.5 %, and the fit recovers the parameters and meets the curve within 0.05 %. Row
+       model_agreement, which stands in ``signoff/pending`` at ss_cold.
    * - R15
      - claims
      - The note on the model at ss_cold mixes runs of other windows, supplies and temperatures.
-     - Open. The note is to be rewritten from one deck at ss_cold, 2.1 V and -40 C with every
-       check code over one window.
-     - None yet.
+     - The trim search's check deck at each corner runs TRIM 0, 128, 255 and the code found at
+       the corner's supply and temperature over one window (14 to 22 us). The note is rewritten
+       from the ss_cold deck of a clean-clone run, with the earlier attempts kept as attempts.
+     - The trim search's check cases (``tests/test_trimsearch.py`` holds the case plan).
    * - R16
      - margin
      - The model's VDD and temperature terms were never judged against transistors.
-     - Open. Check cases at both VDD ends and both temperature ends, printed by the trim search.
-     - None yet.
+     - Check cases at TRIM 0, 255 and the code found at each VDD of the supply sweep (2.1, 2.3 and
+       2.5 V) and each end of temperature that the corner is not at, printed as
+       ``model_error_vdd_pct`` and ``model_error_temp_pct`` with one figure per case. The first run
+       showed the supply terms fitted on TRIM 240 missing the code found by 4.9 % at 2.5 V at
+       ss_cold, so they are now fitted on TRIM 16 and 176, below the codes where XMPA leaves
+       saturation. The same cases give the supply pull at TRIM 0 and 255 (``pull_0_pct``,
+       ``pull_255_pct``).
+     - Printed figures of the trim search in every clean-clone run (README);
+       ``tests/test_trimsearch.py`` checks the worst of each term in both orders.
    * - R17
      - blocks reference_startup cover
      - The brown-out cases cycled EN after the dip and were judged from EN's return, so a
@@ -244,10 +263,10 @@ below with the run or test that covers it. Rows, benches and figures are those o
      - claims
      - R11's crossing and the skewed crossings predate the extracted core's present netlist, and
        the datasheet's plain-ring column put a maximum below a typical.
-     - ``make crossings`` and ``make mismatch`` rerun on the netlist with its coupling kept and
-       the restorer's latch capacitors (``doc/crossings.rst``, commit 7719904). The datasheet's
-       columns are now the three corners, and its plots are redrawn from the clean-clone run of
-       ca6891c. Open for the next reference: the crossings and plots must follow it.
+     - ``make crossings`` (ss_cold at VDD 2.5 V included) and ``make mismatch`` rerun on the
+       netlist of commit 0ab2d68, with the reference's tracking cascode bias, and every case ran
+       through (``doc/crossings.rst``). The datasheet's columns are the three corners, and its
+       plots are redrawn from the clean-clone run of 0ab2d68.
      - ``make crossings``, ``make mismatch``, ``doc/datasheet.rst``.
    * - R19
      - blocks function_typical

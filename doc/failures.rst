@@ -360,59 +360,41 @@ folders, unless they say otherwise.
   (``signoff sim``, scratch folders, extracted core) gave the same frequencies within 0.008 % and
   took 152, 140 and 96 s of analysis against 185, 163 and 128 s in that CI run. The loop bench
   keeps its real logic cells.
-* **Model at ss_cold.** With the law f = F_REF (R / R(128))^-EXPONENT, R = R_FIXED + 255 - TRIM,
-  fitted to TRIM 16, 80, 176 and 240, the model meets the extracted core within 0.18 % at tt and
-  0.14 % at ff_hot but misses it by 3.56 % at TRIM 255 at ss_cold (0.54 % at 0, 0.62 % at 128).
-  Fourteen codes were run at ss_cold (the trim search's own twelve cases and six more in a scratch
-  deck of the same circuit), and f against TRIM is not smooth there: the local exponent rises from
-  1.15 (TRIM 176 to 208) to 1.38 (above 240), and TRIM 128 lies about 1 % above any smooth curve
-  through its neighbours. Three attempts, each a refit of those stored runs:
+* **Model at ss_cold, three attempts.** The trim search's check deck at ss_cold runs TRIM 0, 128,
+  255 and the code found at 2.1 V and -40 C, each from EN to 22 us and measured over 14 to 22 us
+  (clean-clone run of 3967271, extracted core). The transistors give 0.8787, 1.6952 and
+  7.2330 MHz at TRIM 0, 128 and 255, and 2.2001 MHz at the code found (TRIM 164). The model fitted on
+  TRIM 16, 64, 112, 176 and 240 gives 0.8800, 1.6913 and 7.0687 MHz there: +0.15, -0.23 and
+  -2.27 %, and -0.005 % at TRIM 164. The attempts:
 
-  - A curvature term (log f quadratic in log R) on the same four codes: 1.85 % at TRIM 255, and on
-    tt data the four-point fit became ill-conditioned (R_FIXED fell to 1.3 and TRIM 255 missed by
-    54 %).
-  - Curvature with five or six codes spread to the ends (for example 8, 48, 163, 224, 240, 248):
-    0.36 % at TRIM 0, 0.85 % at 128 and 0.09 % at 255. No set of fit codes tried brought TRIM 128
-    within 0.5 %.
-  - Separate weights for the upper string segments (bits 7, 6 and 5) on all eleven other codes:
-    residuals of 0.6 to 2.9 %, so the missing share is not a segment weight either.
+  - A power law of R, R_FIXED + 255 - TRIM, on TRIM 16, 80, 176 and 240 (the reference's bias
+    before "Cascode bias collapsed at high codes"): 3.52 % at TRIM 255 (clean-clone run of
+    ca6891c).
+  - The same law with a curvature term, with other fit codes, or with separate weights for the
+    upper string segments (refits of stored runs of the same netlist): 0.85 % at TRIM 128 at best,
+    and 1.85 % at TRIM 255 with four codes.
+  - The reference's own law (README), on the present reference: 2.27 % at TRIM 255 in the run
+    above.
 
-  With the restorer's latch capacitors (commit 7719904, ``signoff sim ... trimsearch --corner
-  ss_cold --samples 0``, scratch folder) the model misses by 3.52 % at TRIM 255 (0.51 % at 0,
-  0.61 % at 128), and the search lands at TRIM 165 with 0.63 % calibrated error. The row stays in
-  signoff/pending with its figure. At ss_cold the trim search still lands at
-  TRIM 163 with 0.02 % calibrated error on the transistors, because the search error (0.15 %)
-  is taken near 2.2 MHz, where the fit codes lie close.
+  The law is not what fails. Fitted on TRIM 16 to 208 alone, it meets every code from 0 to 208
+  within 0.08 % at ss_cold (scratch decks of 18 codes, extracted core of 56860e5). Above TRIM 208
+  the IRAIL output XMPA leaves saturation at 2.1 V (its V_SD falls to 0.14, 0.07 and 0.055 V at
+  TRIM 208, 240 and 255, "IRAIL mirror out of saturation" above), IRAIL falls short of the
+  reference current, the rail stops near 1.11 V, and the transistors run 1.6, 6.3 and 12.6 %
+  faster than the law at TRIM 224, 240 and 255 while the reference current itself follows the
+  code smoothly. The same cause shows with the supply: at ss_cold TRIM 255 moves by 14.6 % over
+  VDD 2.1 to 2.5 V and TRIM 0 by 0.07 % (pull_255_pct and pull_0_pct of the trim search,
+  clean-clone run of 0ab2d68). The row stays
+  in ``signoff/pending`` until XMPA keeps its saturation margin, and no term follows the triode.
 
-  The model now follows the reference's own law (README), fitted on TRIM 16, 64, 112, 176 and 240.
-  One scratch deck for each corner on the extracted core of the clean-clone run of 56860e5 ran 18
-  codes from TRIM 0 to 255 at the corner's supply and temperature, measured over the bench's
-  windows, and saved V(source2), V(RT) and the rail. At tt and ff_hot the model meets every code
-  within 0.21 % (TRIM 0, 128 and 255: 0.02, 0.05 and 0.21 % at tt, 0.03, 0.01 and 0.17 % at
-  ff_hot). At ss_cold the same law fitted on TRIM 16 to 208 meets TRIM 0 to 208 within 0.08 %,
-  TRIM 128 included, and the transistors then run 1.6, 6.3 and 12.6 % faster than the law at
-  TRIM 224, 240 and 255. The reference current (V(source2) - V(RT) across the rsil section) follows
-  the code smoothly to TRIM 255. The IRAIL mirror XMPA does not ("IRAIL mirror out of saturation
-  at TRIM 255 and 2.1 V" above). Its V_SD falls from 0.22 V at TRIM 176 to 0.14, 0.07 and
-  0.055 V at TRIM 208, 240 and 255, so IRAIL falls short of the reference current, the rail
-  stops near 1.11 V and the swing no longer grows with the current. Between 2.1 and 2.5 V TRIM 240
-  moves by 7.5 % and TRIM 255 by 14.7 % at ss_cold, against 0.15 % below TRIM 176. With TRIM 240
-  among the fit codes the model misses TRIM 255 by 2.2 % at ss_cold (0.13 % at 0, 0.22 % at 128),
-  and the trim search itself (``signoff sim ... trimsearch --corner ss_cold --samples 0``, scratch
-  folder) prints 0.14, 0.23 and 2.28 % with TRIM 164 found and 0.005 % calibrated error. The law is
-  left without a headroom term, so the row stays pending until XMPA keeps its saturation margin.
+  The supply terms were first fitted on TRIM 16 and 240 at 2.5 V. At ss_cold TRIM 240 carries the
+  triode at 2.1 V, so VDD_PAIR took up a 7.5 % shift, and the check cases at 2.5 V missed TRIM 255 by
+  5.5 % and the code found (TRIM 164) by 4.9 % (same run). Refitted with TRIM 16 and 176 at 2.5 V
+  on the scratch decks, the model meets TRIM 0 within 0.03 % and TRIM 112 within 0.5 % at 2.5 V, and
+  TRIM 240 and 255 lie 7.5 and 14 % above it, where the transistors at 2.1 V are not in the law.
+  The supply codes are now 16 and 176.
 
-  A second scratch deck for each corner ran the other end of VDD (2.1 V at tt) and the two other
-  temperatures. The model fitted on the trim search's ten cases meets them as follows (TRIM 0, 16,
-  112, 176, 240 and 255 at the other VDD, and TRIM 0, 16, 64, 112, 128, 176, 240 and 255 at each
-  temperature):
-
-  - tt: within 0.30 % at 2.1 V up to TRIM 240 and -4.3 % at TRIM 255 (XMPA's V_SD is 0.12 V
-    there), within 0.20 % at -40 C, and -0.62 to +1.79 % at 105 C.
-  - ss_cold: -5.1 to +5.6 % at 2.5 V, because VDD_PAIR takes up the shift of TRIM 240, within
-    0.79 % at 27 C up to TRIM 240 (-3.3 % at 255) and within 0.90 % at 105 C.
-  - ff_hot: within 0.24 % at 2.1 V, 0.51 % at -40 C and 0.70 % at 27 C.
-
-  The f-only fit cannot separate the pair's curvature from the ring's. The fitted inversion level
-  at TRIM 128 is about 60 (RAIL 0.8), while V(source2) read through the same pair law gives 12 at
-  tt and the ring's own law on the measured current gives RAIL 0.43.
+  The fit uses frequency alone, so it cannot separate the pair's curvature from the ring's. Its
+  inversion level at TRIM 128 is about 60 with RAIL near 0.8, while V(source2) read through the
+  same pair law gives 12 at tt and the ring's own law on the measured current gives RAIL 0.43
+  (scratch decks of 56860e5).

@@ -9,12 +9,10 @@ signoff renumbers them.
 
 import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
-from . import measure, post
+from . import command, measure, post
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -229,23 +227,12 @@ def margins(voltages, vdss, nets):
 
 
 def run(folder, environ):
-    corner = post.Corner(environ)
-    try:
-        header, netlist = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        raise measure.MeasureError(f"{error} is not set") from None
+    corner, header, netlist = command.inputs(environ)
     text = Path(netlist).read_text()
     probe, nets = probes(text), nets_of(text)
     cases = [(code, vdd) for vdd in SUPPLIES for code in CODES]
     deck_text, voltages = deck(header, netlist, corner.vddd, cases, probe, nets)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              timeout=RUN_TIMEOUT)
-    log = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*(error|fatal)|timestep too small", log, re.I | re.M):
-        raise measure.MeasureError(f"ngspice failed in {folder}/run.sp (exit {done.returncode})")
+    log = command.run_deck(folder, deck_text, RUN_TIMEOUT)
     post.check_temperatures(folder, {post.case_name(code, vdd): corner.temp for code, vdd in cases})
     vdss = read_vdss(log, cases, probe)
     worst = {}
@@ -321,15 +308,7 @@ def main(environ=None, argv=None):
         print("usage: python3 -m siltagclock.margins [judge FOLDER]", file=sys.stderr)
         return 2
     folder = Path(environ.get("SIGNOFF_DIR", "build/margins"))
-    began = time.time()
-    try:
-        for name, value in run(folder, environ):
-            print(f"{name} = {value:.6g}", flush=True)
-    except (measure.MeasureError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"margins: {time.time() - began:.0f} s of wall time", file=sys.stderr)
-    return 0
+    return command.main("margins", run, folder, environ)
 
 
 if __name__ == "__main__":

@@ -4,10 +4,9 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
-from . import fit, measure, post
+from . import command, fit, measure, post
 
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -17,7 +16,11 @@ VDD_RANGE = (2.1, 2.5)
 
 # Codes of the fit; the model is judged at CHECK_CODES, which the fit never uses
 FIT_CODES = (16, 64, 112, 176, 240)
-EDGE_CODES = (16, 240)  # at the other VDD and the first other temperature
+# Codes at the other VDD and at the first other temperature. The supply codes stay below TRIM 208,
+# above which XMPA, the reference's IRAIL output, leaves saturation at 2.1 V and ss_cold: fitted on
+# TRIM 240 there, the supply terms missed the codes that calibrate by 5 % at 2.5 V (doc/failures.rst).
+SUPPLY_CODES = (16, 176)
+TEMP_CODES = (16, 240)
 CHECK_CODES = (0, 128, 255)
 # Codes that settle within post.FAST_SETTLED: TRIM 255 (144 trim runs), and TRIM 240, whose f over 8 to
 # 14 us lies within 0.011 % of f over 14 to 22 us in 74 stored fit runs (doc/failures.rst)
@@ -54,8 +57,8 @@ def fit_cases(corner, sample=False):
         return cases
     other_vdd = VDD_RANGE[0] if corner.vdd > sum(VDD_RANGE) / 2 else VDD_RANGE[1]
     first, second = [temp for temp in TEMPS if abs(temp - corner.temp) > 1]
-    cases += [Case(code, other_vdd, corner.temp) for code in EDGE_CODES]
-    cases += [Case(code, corner.vdd, first) for code in EDGE_CODES]
+    cases += [Case(code, other_vdd, corner.temp) for code in SUPPLY_CODES]
+    cases += [Case(code, corner.vdd, first) for code in TEMP_CODES]
     cases.append(Case(FIT_CODES[2], corner.vdd, second))
     return cases
 
@@ -129,14 +132,7 @@ def deck(title, circuit_text, cases):
 
 def simulate(folder, title, circuit_text, cases, corner):
     """Run one deck of cases; return {case name: frequency in Hz} and the analysis time."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(title, circuit_text, cases))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              timeout=RUN_TIMEOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*(error|fatal)|timestep too small", text, re.I | re.M):
-        raise measure.MeasureError(f"ngspice failed in {folder}/run.sp (exit {done.returncode})")
+    command.run_deck(folder, deck(title, circuit_text, cases), RUN_TIMEOUT)
     post.check_temperatures(folder, {case.name: case.temp for case in cases})
     found, edges = {}, []
     for case in cases:
@@ -188,11 +184,7 @@ def search(folder, parameters, corner):
 # BENCH
 
 def run(folder, environ):
-    corner = post.Corner(environ)
-    try:
-        header, netlist = environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        raise measure.MeasureError(f"{error} is not set") from None
+    corner, header, netlist = command.inputs(environ)
     circuit_text = circuit(header, netlist, corner)
     seconds = 0.0
 
@@ -245,15 +237,7 @@ def run(folder, environ):
 def main(environ=None):
     environ = os.environ if environ is None else environ
     folder = Path(environ.get("SIGNOFF_DIR", "build/trimsearch"))
-    began = time.time()
-    try:
-        for name, value in run(folder, environ):
-            print(f"{name} = {value:.6g}", flush=True)
-    except (measure.MeasureError, subprocess.TimeoutExpired, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"trimsearch: {time.time() - began:.0f} s of wall time", file=sys.stderr)
-    return 0
+    return command.main("trimsearch", run, folder, environ, (ValueError,))
 
 
 if __name__ == "__main__":

@@ -25,52 +25,56 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone (`signoff run` of both configurations, commit
-ca6891c). The core (ref, rstring and ring) is simulated from its extracted layout with its coupling
-capacitors kept; the rail and the restorer are schematic with estimated wire loads.
-`signoff/core.toml` ends SIGNOFF PASS and `signoff/siltagclock.toml` SIGNOFF OPEN: every failure
-stands in `signoff/pending`.
+Figures from `bash .ci/run` on a clean clone (`signoff run` of both configurations and the
+reference margins, commit 0ab2d68). The core (ref, rstring and ring) is simulated from its
+extracted layout with its coupling capacitors kept; the rail and the restorer are schematic with
+estimated wire loads. `signoff/core.toml` ends SIGNOFF PASS and `signoff/siltagclock.toml` SIGNOFF
+OPEN: every failure stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, function: error after calibration (loop bench) | 1.5 % | 0.05 % (TRIM 144) | 0.16 % (TRIM 164) | 0.18 % (TRIM 119) |
-| calibrated_error: transistors at the code the model search found | 1.5 % | 0.04 % (TRIM 144) | 0.63 % (TRIM 165) | 0.19 % (TRIM 119) |
-| calibrated_error_mismatch: five samples at tt | 1.5 % | 0.06 to 0.35 % | | |
-| search: model with logic | 1 % | 0.07 % | 0.52 % | 0.18 % |
-| model_agreement: model against transistors at TRIM 0, 128, 255 | 0.5 % | 0.17 % | 3.52 % (pending) | 0.15 % |
-| trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.165 MHz | 1.017 MHz | 1.347 MHz |
-| trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 5.255 MHz | 4.550 MHz | 6.260 MHz |
+| function_typical, function: error after calibration (loop bench) | 1.5 % | 0.20 % (TRIM 144) | 0.01 % (TRIM 164) | 0.04 % (TRIM 120) |
+| calibrated_error: transistors at the code the model search found | 1.5 % | 0.43 % (TRIM 145) | 0.002 % (TRIM 164) | 0.57 % (TRIM 121) |
+| calibrated_error_mismatch: five samples at tt | 1.5 % | 0.03 to 0.32 % | | |
+| search: model with logic | 1 % | 0.47 % | 0.0002 % | 0.56 % |
+| model_agreement: model against transistors at TRIM 0, 128, 255 | 0.5 % | 0.16 % | 2.26 % (pending) | 0.18 % |
+| trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.162 MHz | 1.016 MHz | 1.341 MHz |
+| trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 5.211 MHz | 4.516 MHz | 6.188 MHz |
 | supply_pull at TRIM 128 | 3 % | 0.32 % | 0.40 % | 0.26 % |
 | supply_pull_plain_ring (stretch, plain ring on VDDD, schematic) | | 1.79 % | 1.35 % | 1.54 % |
-| drift at TRIM 128, -40 to 105 C | 8 % (4 % goal) | 0.37 % | 1.34 % | 1.66 % |
-| startup: worst error from 40 us on, after a 10 us ramp | 10 % | 0.034 % | 0.031 % | 0.039 % |
-| reference_startup: worst settling of six cases (drawn core) | 20 us | 4.08 us | 4.12 us | 4.12 us |
-| supply_current at 2.2 MHz (TRIM 120 and 152) | 6 uA (tt) | 4.07 uA | | |
+| drift at TRIM 128, -40 to 105 C | 8 % (4 % goal) | 0.62 % | 1.03 % | 2.00 % |
+| startup: worst error from 40 us on, after a 10 us ramp | 10 % | 0.037 % | 0.043 % | 0.047 % |
+| reference_startup: worst settling of six cases (drawn core) | 20 us | 4.03 us | 4.07 us | 4.13 us |
+| supply_current at 2.2 MHz (TRIM 120 and 152) | 6 uA (tt) | 4.09 uA | | |
+
+Printed beside the rows (same run): the supply pull at TRIM 0 and 255 over VDD 2.1 to 2.5 V
+(trim search) is 0.09 and 5.17 % at tt, 0.07 and 14.6 % at ss_cold, 0.10 and 0.55 % at ff_hot.
+With EN low the oscillator draws 0.31 nA from VDD and 0.45 nA from VDDD at tt (current bench).
+The reference's saturation margin (budget 100 mV) is at least 117 mV on every device but XMPA,
+the uncascoded IRAIL output, which keeps -70, -106 and +0.4 mV at TRIM 255 and 2.1 V at tt,
+ss_cold and ff_hot (`cascode_margin` in `signoff/pending`). XMPA out of saturation above TRIM 208
+at 2.1 V is also what the model misses at ss_cold and what moves TRIM 255 with the supply
+(`doc/failures.rst`).
 
 The logic rows are met: the self-checking bench reports 0 failures in fourteen cases, the reset
 test 0 unknown outputs, and the stock OpenROAD flow 0 violations with 4.50 ns setup and 0.117 ns
 hold slack at the slow and fast corners with a 5 % derate (40 ns clock). Under ten fixed-seed
-mismatch samples at tt, f(0) stays at or below 1.206 MHz and f(255) at or above 4.937 MHz.
+mismatch samples at tt, f(0) stays at or below 1.351 MHz and f(255) at or above 5.026 MHz.
 `fault_circuit` (the ring supplied from VDDD) fails supply_pull, `fault_logic` (the SAR decision
 on count[7]) fails the logic bench, and `fault_layout` (a shorted rstring unit) fails LVS. The
 model fault is left out because its three trim searches would take CI past 30 minutes
 (`signoff/pending`). The jitter estimate (stretch) is not built yet.
 
-Every transient of CI, `make loop-timing`, `make crossings` and `make mismatch` runs through. The
-stops that ngspice made at the restorer's latch flip are cured
-by a 38 fF MIM capacitor on each latch node (`cells/restorer.spice`); the cause, the runs that
-show it (`scripts/stop_rate.py`: 4 stops in 108 shifted runs of the case that stopped, 0 after)
-and the loop at every corner and in four timing decks (`make loop-timing`) are in
-`doc/failures.rst`.
+Every transient of CI runs through. The stops that ngspice made at the restorer's latch flip are
+cured by a 38 fF MIM capacitor on each latch node (`cells/restorer.spice`), and the one at the
+reference's enable latch at ff_hot by a gate capacitor on its latch node (XMCL); the causes and
+the runs that show them (`scripts/stop_rate.py`) are in `doc/failures.rst`.
 
-In the run of ca6891c the loop bench took 1324, 1315 and 1192 s of ngspice analysis at tt,
-ss_cold and ff_hot. CI took 28 min 52 s on 8 cores (00:57:49 to 01:26:41), with 1522 s for the
-specification check and 179 s for the planted faults; `signoff/core.toml` ran beside it on one
-core. The run of b66f6ef, before the trim search's fit cases at TRIM 240 were ended at 14 us,
-took 29 min 49 s with the same figures but for the model's (`doc/failures.rst`).
-The run of 56860e5 (documents, and the scripts' ngspice call shared by `scripts/stop_rate.py`)
-gave the same figures in 28 min 20 s (01:29:37 to 01:57:57; 1512 s for the specification check,
-151 s for the faults).
+In the run of 0ab2d68 the loop bench took 1347, 1401 and 1194 s of ngspice analysis at tt,
+ss_cold and ff_hot. CI took 28 min 56 s on 8 cores (04:48:12 to 05:17:08), with 1521 s for the
+specification check and 173 s for the planted faults; `signoff/core.toml` and then the margins
+bench ran beside it on one core. The run of 3967271, with the pull at TRIM 0 and 255 in the pull
+bench, took 35 min 0 s (`doc/failures.rst`, "Sign-off at 35 minutes").
 
 The drawn core is 204 x 84 um, `core.area_um2` = 17147 (0.017 mm2 against 0.025 mm2), with zero
 DRC errors and an LVS match in `signoff/core.toml`. `layout/core.py` draws it from one module a
@@ -109,7 +113,8 @@ f = F_REF x / (1 + RAIL (sqrt(x / mu) - 1)) with x the current over its value at
 the mobility, times a VDD term and first- and second-order temperature terms, after a start-up
 delay. The trim search (`siltagclock/trimsearch.py`) fits it (`siltagclock/fit.py`) at each
 corner to ten runs of the extracted core: TRIM 16, 64, 112, 176 and 240 at the corner, TRIM 16 and
-240 at the other end of VDD and at the first other temperature, and TRIM 112 at the last. A
+176 at the other end of VDD, TRIM 16 and 240 at the first other temperature, and TRIM 112 at the
+last. A
 mismatch sample runs the five codes at its corner alone, and its supply and temperature terms stay
 at zero. The fit never uses TRIM 0, 128 or 255. The search then runs `tagclock_cal` on the model in
 Icarus (`benches/search_tb.sv`) with eight 116 us CAL pulses and simulates the transistors at
