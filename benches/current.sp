@@ -21,7 +21,7 @@ ren endrive enin 1k
 x1 vdd vddo vddd 0 enin clkroot osc_fixture trim={trim}
 
 .control
-save v(clkroot) v(x1.clk) v(vdd) v(vddd) i(vdd) i(vddo) v(x1.en)
+save v(clkroot) v(x1.clk) v(vdd) v(vddd) i(vdd) i(vddo) v(enin)
 foreach code 120 152
   alterparam trim=$code
   reset
@@ -29,7 +29,7 @@ foreach code 120 152
   echo case current_{$code}
   tran 5n 22u uic
   rusage time
-  wrdata $name v(clkroot) v(x1.clk) v(vdd) v(vddd) i(vdd) i(vddo) v(x1.en)
+  wrdata $name v(clkroot) v(x1.clk) v(vdd) v(vddd) i(vdd) i(vddo) v(enin)
 end
 
 * EN LOW
@@ -40,6 +40,6 @@ reset
 echo case current_off
 tran 5n 190u uic
 rusage time
-wrdata current_off.txt v(clkroot) v(x1.clk) v(vdd) v(vddd) i(vdd) i(vddo) v(x1.en)
+wrdata current_off.txt v(clkroot) v(x1.clk) v(vdd) v(vddd) i(vdd) i(vddo) v(enin)
 .endc
 .end

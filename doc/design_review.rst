@@ -240,13 +240,13 @@ below with the run or test that covers it. Rows, benches and figures are those o
    * - R16
      - margin
      - The model's VDD and temperature terms were never judged against transistors.
-     - Check cases at TRIM 0, 255 and the code found at each VDD of the supply sweep (2.1, 2.3 and
-       2.5 V) and each end of temperature that the corner is not at, printed as
+     - Check cases at TRIM 0, 255 and the code found at each end of VDD (2.1 and 2.5 V) and of
+       temperature that the corner is not at, printed as
        ``model_error_vdd_pct`` and ``model_error_temp_pct`` with one figure per case. The first run
        showed the supply terms fitted on TRIM 240 missing the code found by 4.9 % at 2.5 V at
        ss_cold, so they are now fitted on TRIM 16 and 176, below the codes where XMPA leaves
-       saturation. The same cases give the supply pull at TRIM 0 and 255 (``pull_0_pct``,
-       ``pull_255_pct``).
+       saturation. With TRIM 0 and 255 at 2.3 V where the corner is not there, the same cases give
+       the supply pull at TRIM 0 and 255 (``pull_0_pct``, ``pull_255_pct``).
      - Printed figures of the trim search in every clean-clone run (README);
        ``tests/test_trimsearch.py`` checks the worst of each term in both orders.
    * - R17

@@ -359,7 +359,11 @@ folders, unless they say otherwise.
   are now voltage copies of VDDD or VSS: the trim bench at tt and ss_cold and the drift bench at tt
   (``signoff sim``, scratch folders, extracted core) gave the same frequencies within 0.008 % and
   took 152, 140 and 96 s of analysis against 185, 163 and 128 s in that CI run. The loop bench
-  keeps its real logic cells.
+  keeps its real logic cells. The clean-clone run of 0ab2d68 then took 28 min 56 s, and the run of
+  40cfbaf, with the same benches, 29 min 54 s (1570 s for the specification check against 1521 s),
+  so runs of one commit spread by about a minute. To keep that minute, the kit buffer on EN, idle
+  after its one edge, is gone from the fixture as well, and the trim search runs only TRIM 0 and 255
+  (not the code found) at 2.3 V at ss_cold and ff_hot, where those cases serve the pull alone.
 * **Model at ss_cold, three attempts.** The trim search's check deck at ss_cold runs TRIM 0, 128,
   255 and the code found at 2.1 V and -40 C, each from EN to 22 us and measured over 14 to 22 us
   (clean-clone run of 3967271, extracted core). The transistors give 0.8787, 1.6952 and

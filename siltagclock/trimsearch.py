@@ -67,9 +67,9 @@ def check_cases(corner, code, sample=False):
     """Transistor cases after the search: the code found, and at a corner the model's checks.
 
     Every code at the corner's supply and temperature runs over the same settled window. The checks
-    of the supply and temperature terms take TRIM 0, 255 and the code found to each point of the
-    supply pull's VDD (2.1, 2.3, 2.5 V) and each end of temperature that the corner is not at, so the
-    same cases give the pull at TRIM 0 and 255. A mismatch sample's model is judged nowhere, so a
+    of the supply and temperature terms take TRIM 0, 255 and the code found to each end of VDD and
+    temperature that the corner is not at, and TRIM 0 and 255 to 2.3 V where the corner is not there,
+    so the same cases give the pull at TRIM 0 and 255. A mismatch sample's model is judged nowhere, so a
     sample runs the code found alone.
     """
     if sample:
@@ -79,7 +79,9 @@ def check_cases(corner, code, sample=False):
     terms = list(dict.fromkeys((0, 255, code)))
     for vdd in post.PULL_VDD:
         if abs(vdd - corner.vdd) > 1e-6:
-            cases += [Case(judged, vdd, corner.temp) for judged in terms]
+            # the middle supply serves the pull at the ends of the code range alone
+            ends = vdd in VDD_RANGE
+            cases += [Case(judged, vdd, corner.temp) for judged in (terms if ends else (0, 255))]
     for temp in (TEMPS[0], TEMPS[-1]):
         if abs(temp - corner.temp) > 1:
             cases += [Case(judged, corner.vdd, temp) for judged in terms]

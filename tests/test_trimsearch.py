@@ -49,7 +49,11 @@ def test_check_cases_take_the_terms_to_each_other_end(corner, supplies, temps):
     assert {case.vdd for case in others if case.vdd != corner.vdd} == supplies
     assert {case.temp for case in others if case.temp != corner.temp} == temps
     assert all((case.vdd == corner.vdd) != (case.temp == corner.temp) for case in others)
-    assert sorted(case.code for case in others) == sorted([0, 255, 150] * (len(supplies) + len(temps)))
+    supply = [case for case in others if case.vdd != corner.vdd]
+    heat = [case for case in others if case.temp != corner.temp]
+    assert sorted(case.code for case in supply if case.vdd == 2.3) == ([0, 255] if corner.vdd != 2.3 else [])
+    assert sorted(case.code for case in supply if case.vdd != 2.3) == sorted([0, 255, 150] * len(supplies - {2.3}))
+    assert sorted(case.code for case in heat) == sorted([0, 255, 150] * len(temps))
     assert len({case.name for case in cases}) == len(cases)
 
 

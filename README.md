@@ -120,7 +120,9 @@ at zero. The fit never uses TRIM 0, 128 or 255. The search then runs `tagclock_c
 Icarus (`benches/search_tb.sv`) with eight 116 us CAL pulses and simulates the transistors at
 the code found. At a corner it also simulates TRIM 0, 128 and 255 over the same settled window
 (`model_error_pct`), and TRIM 0, 255 and the code found at each end of VDD and temperature that
-the corner is not at (`model_error_vdd_pct`, `model_error_temp_pct`). A mismatch sample's model is
+the corner is not at (`model_error_vdd_pct`, `model_error_temp_pct`). With TRIM 0 and 255 at
+2.3 V where the corner is not there, the same cases give the supply pull at both ends of the code
+range (`pull_0_pct`, `pull_255_pct`). A mismatch sample's model is
 judged by no row, so a sample simulates the code found alone. The logic has a self-checking bench around the model
 (`benches/logic_tb.sv`), a reset test (`benches/reset_tb.sv`) and the stock OpenROAD flow
 (`scripts/flow.py` with `flow/`).
