@@ -131,7 +131,7 @@ high when RSTN or EN releases the search is not measured.
 Electrical characteristics
 --------------------------
 
-All figures in this table come from the CI run of commit 0ab2d68 (``bash .ci/run`` on a clean
+All figures in this table come from the CI run of commit fc0879e (``bash .ci/run`` on a clean
 clone) unless a row names another run. The columns are the three corners (tt 2.3 V, 1.2 V, 27 C;
 ss_cold 2.1 V, 1.08 V, -40 C, wcs passives; ff_hot 2.5 V, 1.32 V, 105 C, bcs passives). Transistor
 figures are extracted (core, with its coupling capacitors) with the rail and restorer schematic.
@@ -165,45 +165,45 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
      - extracted
    * - f at TRIM 0 and 255 under mismatch
      - ten fixed-seed samples at tt
-     - f(0) at most 1.351 MHz, f(255) at least 5.026 MHz
+     - f(0) at most 1.245 MHz, f(255) at least 5.049 MHz
      -
      -
      - extracted
    * - Calibrated error from 2.2 MHz
      - TRIM found by the search on the model, transistors (trimsearch)
      - 0.43 % (TRIM 145)
-     - 0.002 % (TRIM 164)
-     - 0.57 % (TRIM 121)
+     - 0.003 % (TRIM 164)
+     - 0.05 % (TRIM 120)
      - extracted
    * - Calibrated error under mismatch
      - five samples at tt (trimsearch)
-     - 0.03 to 0.32 %
+     - 0.14 to 0.36 %
      -
      -
      - extracted
    * - Search error from 2.2 MHz
      - model with logic, at the code found (trimsearch)
      - 0.47 %
-     - 0.0002 %
-     - 0.56 %
+     - 0.004 %
+     - 0.04 %
      - model
    * - Model error at TRIM 0, 128, 255
      - largest, against transistors at the corner (trimsearch); limit 0.5 %
      - 0.16 %
-     - 2.26 % (signoff/pending)
-     - 0.18 %
+     - 2.27 % (signoff/pending)
+     - 0.19 %
      - model
    * - Model error over supply
      - TRIM 0, 255 and the code found at the VDD points the corner is not at (trimsearch)
-     - 4.65 % (TRIM 255, 2.1 V)
-     - 7.66 % (TRIM 255)
-     - 0.24 %
+     - 4.67 % (TRIM 255, 2.1 V)
+     - 14.0 % (TRIM 255, 2.5 V; 0.24 % at the code found)
+     - 0.28 %
      - model
    * - Model error over temperature
      - TRIM 0, 255 and the code found at the temperature ends the corner is not at (trimsearch)
-     - 1.74 % (TRIM 255, 105 C)
+     - 1.77 % (TRIM 255, 105 C)
      - 0.25 %
-     - 0.48 %
+     - 0.47 %
      - model
    * - Error after calibration, whole loop
      - transistors with the logic in ngspice (loop bench)
@@ -220,13 +220,13 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
    * - Supply pull at TRIM 128
      - VDD 2.1 to 2.5 V, VDDD 1.08 to 1.32 V (pull bench)
      - 0.32 %
-     - 0.40 %
+     - 0.41 %
      - 0.26 %
      - extracted
    * - Supply pull at TRIM 0 and 255
      - VDD 2.1 to 2.5 V at the corner's VDDD (trimsearch)
-     - 0.09 %, 5.17 %
-     - 0.07 %, 14.6 %
+     - 0.09 %, 5.16 %
+     - 0.08 %, 14.6 %
      - 0.10 %, 0.55 %
      - extracted
    * - Supply pull, plain ring on VDDD
@@ -243,9 +243,9 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
      - extracted
    * - Start-up error
      - from 40 us after a 10 us VDD ramp (start-up bench)
-     - 0.037 %
-     - 0.043 %
-     - 0.047 %
+     - 0.031 %
+     - 0.020 %
+     - 0.044 %
      - extracted
    * - Reference start-up to 5 %
      - worst of six cases: 10 us and 1 ms ramps, EN rising, an EN cycle, two brown-outs judged from VDD's return (refstart, core configuration)
@@ -279,9 +279,9 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
      - extracted
    * - CLK edges, 10 to 90 %
      - restorer output, rise and fall (trim bench)
-     - 1.68 ns, 1.70 ns
-     - 1.21 ns, 1.34 ns
-     - 1.16 ns, 1.69 ns
+     - 1.22 ns, 1.66 ns
+     - 1.80 ns, 1.43 ns
+     - 1.53 ns, 2.68 ns
      - extracted
    * - Period jitter
      - not estimated yet (signoff/pending)
@@ -325,5 +325,5 @@ Core layout (204 x 84 um, drawn by ``layout/core.py``).
 
 The plots are drawn by ``scripts/plots.py`` from the run folders of a CI run
 (``python3 scripts/plots.py build/signoff/siltagclock/spec``). Those above come from the CI run of
-commit 0ab2d68, the run of the table. The layout picture is drawn by ``layout/plot.py`` from the
+commit 0ab2d68 (the same circuit but for the fixture's drivers). The layout picture is drawn by ``layout/plot.py`` from the
 GDS that ``layout/core.py`` writes.

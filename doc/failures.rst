@@ -396,7 +396,8 @@ folders, unless they say otherwise.
   5.5 % and the code found (TRIM 164) by 4.9 % (same run). Refitted with TRIM 16 and 176 at 2.5 V
   on the scratch decks, the model meets TRIM 0 within 0.03 % and TRIM 112 within 0.5 % at 2.5 V, and
   TRIM 240 and 255 lie 7.5 and 14 % above it, where the transistors at 2.1 V are not in the law.
-  The supply codes are now 16 and 176.
+  The supply codes are now 16 and 176, and the clean-clone run of 40cfbaf gave 0.03 % at TRIM 0,
+  0.24 % at TRIM 164 and 14.0 % at TRIM 255 at 2.5 V and ss_cold.
 
   The fit uses frequency alone, so it cannot separate the pair's curvature from the ring's. Its
   inversion level at TRIM 128 is about 60 with RAIL near 0.8, while V(source2) read through the
