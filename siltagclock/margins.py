@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import command, measure, post
+from . import command, measure, post, trimsearch
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -150,15 +150,12 @@ def node(path):
 # DECK
 
 def deck(header, netlist, vddd, cases, probe, nets):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    oscillator = "\n".join(line for line in (ROOT / "cells/osc.spice").read_text().splitlines()
-                           if not line.lower().startswith(".include"))
     bits = " ".join(f"t{bit}" for bit in range(7, -1, -1))
     lines = [
         "* reference saturation margins",
         f".include {header}",
         f".include {netlist}",
-        oscillator,
+        trimsearch.oscillator_subcircuit(),
         f".param vdd=2.3 vddd={vddd:g} trim=128",
         "vdd vdd 0 pwl(0 0 1u {vdd})",
         "vddd vddd 0 pwl(0 0 1u {vddd})",
