@@ -84,7 +84,7 @@ crossings: setup cosim layout
 	signoff sim -j $(JOBS) --samples 0 --out $(BUILD)/crossings/passives crossings/crossings.toml trim drift --corner ff_wcs,ss_bcs
 	signoff sim -j $(JOBS) --samples 0 --out $(BUILD)/crossings/skew crossings/crossings.toml trim --corner sf_low,fs_low,ss_cold_2v5
 	for corner in sf_cold sf_hot fs_cold fs_hot; do \
-	  $(PYTHON) scripts/char_ring.py --corner $$corner --trip-only --work $(BUILD)/crossings/trip || exit 1; \
+	  $(PYTHON) scripts/char_ring.py --corner $$corner --trip-only --codes 0 128 --work $(BUILD)/crossings/trip || exit 1; \
 	done
 
 mismatch: setup cosim layout

@@ -8,7 +8,7 @@
 .include $ROOT/benches/fixture.spice
 
 * EN falls at enoff, which the running cases leave beyond their end
-.param vdd=2.3 vddd=1.2 trim=120 enoff=1
+.param vdd=2.3 vddd=1.2 trim=144 enoff=1
 .param vhigh={0.999*vddd}
 .options method=trap reltol=1e-4
 
@@ -22,7 +22,7 @@ x1 vdd vddo vddd 0 enin clkroot osc_fixture trim={trim}
 
 .control
 save v(clkroot) v(x1.clk) v(vdd) v(vddd) i(vdd) i(vddo) v(enin)
-foreach code 120 152
+foreach code 144 176
   alterparam trim=$code
   reset
   set name = "current_{$code}.txt"

@@ -4,7 +4,7 @@ module cal_lane #(
     parameter real F_REF   = 2.0e6,
     parameter real R_FIXED = 120.0,
     parameter real I_SPEC  = 7.0e-4,
-    parameter real RAIL    = 0.43
+    parameter real RAIL    = 0.74
 ) ();
 
   localparam real PULSE_NS = 116_000.0;
@@ -212,14 +212,14 @@ endmodule
 module logic_tb;
 
   // FREQUENCY LAWS
-  // Each law passes through three figures of the trim bench, extracted core: f at TRIM 128 and
-  // 27 C, the highest f at TRIM 0 and the lowest f at TRIM 255 over temperature. In MHz, slow
-  // (ss, ss_cold) 1.719, 1.026, 4.587, typical (tt) 2.010, 1.175, 5.300 and fast (ff, ff_hot)
-  // 2.368, 1.358, 6.311. RAIL is 0.43, the rail's share of the swing on the extracted core at tt, and
-  // R_FIXED and I_SPEC solve the two end ratios.
-  cal_lane #(.F_REF(1.719e6), .R_FIXED(110.45), .I_SPEC(1.0826e-3)) slow ();
-  cal_lane #(.F_REF(2.010e6), .R_FIXED(123.59), .I_SPEC(7.3527e-4)) typical ();
-  cal_lane #(.F_REF(2.368e6), .R_FIXED(126.58), .I_SPEC(6.1194e-4)) fast ();
+  // Each law passes through three figures of the extracted core: f at TRIM 128 and 27 C (drift
+  // bench), the highest f at TRIM 0 and the lowest f at TRIM 255 over temperature (trim bench). In
+  // MHz, slow (ss, ss_cold) 1.587, 0.965, 3.718, typical (tt) 1.896, 1.130, 4.489 and fast (ff,
+  // ff_hot) 2.293, 1.339, 5.470. RAIL is 0.74, the rail's share of the swing that the trim search
+  // fits at tt, and R_FIXED and I_SPEC solve the two end ratios.
+  cal_lane #(.F_REF(1.587e6), .R_FIXED(120.60), .I_SPEC(4.3261e-4)) slow ();
+  cal_lane #(.F_REF(1.896e6), .R_FIXED(119.76), .I_SPEC(3.5850e-4)) typical ();
+  cal_lane #(.F_REF(2.293e6), .R_FIXED(119.02), .I_SPEC(2.6190e-4)) fast ();
 
   localparam real GAP_NS = 20_000.0;
   localparam real GLITCH_NS = 100.0;
@@ -398,8 +398,8 @@ module logic_tb;
     typical.power_down();
 
     // COUNT ABOVE 511
-    // A 250 us first pulse holds about 590 periods under the fast law. A wrapping counter
-    // would keep bit 7 with about 80.
+    // A 250 us first pulse holds about 570 periods under the fast law. A wrapping counter
+    // would keep bit 7 with about 60.
     begin_case("count_saturation");
     fast.power_up(1'b0, 10_000);
     #30_000;

@@ -33,7 +33,7 @@ xlow trim_low 0 vddd 0 sg13g2_buf_1
 
 * CORE WITH THE RAIL ON IRAIL
 * The ring inside the core loads IRING, and the rail loads IRAIL through vref, which reads the
-* reference current through its IRAIL mirror.
+* reference current through its IRAIL branch, a quarter of a reference branch.
 xcore vdd 0 en trim_high trim_low trim_low trim_low trim_low trim_low trim_low trim_low irail rail outp outn core
 vref irail irail_rail 0
 xrail vdd 0 irail_rail rail rail

@@ -27,18 +27,25 @@ XMNS2 stack_n stack_n VSS VSS sg13_hv_nmos w=4u l=5u ng=1 as=1.6p ad=1.6p ps=8.8
 * copy of XMNS2, 0.1 uA. Mirrored from XMN1 it shared its 0.33 V of V_dsat at ss_cold, TRIM 255,
 * and fell out of saturation under cascode_p
 XMNP cascode_p stack_n VSS VSS sg13_hv_nmos w=4u l=5u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-* XMPC's density and body bias, so cascode_p follows V_SG of XMPC over the code range and the
-* mirror keeps the V_SG of XMPD across its drain
-XMPB cascode_p cascode_p cascode_s VDD sg13_hv_pmos w=2.4u l=2u ng=1 as=0.96p ad=0.96p ps=5.6u pd=5.6u
-* lv diode, 0.32 V (ff_hot, TRIM 0) to 0.66 V (ss_cold, TRIM 255): V_dsat of XMP2 and 0.1 V at
-* every code and corner. Its terminals stay within 0.7 V of VDD
-XMPD cascode_s cascode_s VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* XMPC's density, so cascode_p follows V_SG of XMPC over the code range and the mirror keeps the
+* V_SG of XMPD across its drain. In a well of its own on its source: on VDD its V_SG grew by
+* 0.2 V of body effect and left XMNP out of saturation at TRIM 255, ss_cold, 2.1 V
+XMPB cascode_p cascode_p cascode_s cascode_s sg13_hv_pmos w=2.4u l=2u ng=1 as=0.96p ad=0.96p ps=5.6u pd=5.6u
+* gm/ID 21 at tt, TRIM 128. Its 0.5 to 0.8 V of V_SG is the V_SD of XMP2
+XMPD cascode_s cascode_s VDD VDD sg13_hv_pmos w=8u l=2u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
 
 * OUTPUTS
-* IRAIL has no cascode because the rail stack sits near 1.75 V at ss_cold
 XMPR ring_tap gate_p VDD VDD sg13_hv_pmos w=16u l=5u ng=2 as=6.4p ad=6.4p ps=32.8u pd=32.8u
 XMPCR IRING cascode_p ring_tap VDD sg13_hv_pmos w=12u l=2u ng=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u
-XMPA IRAIL gate_p VDD VDD sg13_hv_pmos w=16u l=5u ng=2 as=6.4p ad=6.4p ps=32.8u pd=32.8u
+
+* IRAIL BRANCH
+* A copy of XMN1 at a quarter of its width feeds a diode of its own, so that XMPA runs at a low
+* density and keeps its V_dsat near 4 U_T at TRIM 255. A resized copy on gate_p would share the
+* mirror's V_SG and with it the mirror's inversion level. L 20u: 1 mV/V of DIBL
+XMNA gate_a gate_n VSS VSS sg13_hv_nmos w=1.25u l=20u ng=1 as=0.5p ad=0.5p ps=3.3u pd=3.3u
+* gm/ID 21 at tt, TRIM 128, and 20 nA/um at TRIM 255, ss_cold. L 5u: 0.5 mV/V of DIBL
+XMPAD gate_a gate_a VDD VDD sg13_hv_pmos w=20u l=5u ng=2 as=8p ad=8p ps=40.8u pd=40.8u
+XMPA IRAIL gate_a VDD VDD sg13_hv_pmos w=20u l=5u ng=2 as=8p ad=8p ps=40.8u pd=40.8u
 
 * ENABLE LATCH
 * EN only gates hv NMOS here. When EN falls, XMPE lifts en_b from the running mirror and the latch
@@ -75,7 +82,7 @@ XMPI1 gate_n start_b inject VDD sg13_hv_pmos w=0.5u l=1u ng=1 as=0.2p ad=0.2p ps
 XMPI2 cascode_n start_b inject VDD sg13_hv_pmos w=0.5u l=1u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * RSIL SECTION
-* 31 units of 1.36 kohm, 38 % of R at TRIM 128. The count sets the rsil share of R, chosen
+* 29 units of 1.36 kohm, 37 % of R at TRIM 128. The count sets the rsil share of R, chosen
 * so that the resistor's TC cancels the drift of the reference and the ring.
 XR1 source2 rsil1 VSS rsil w=0.5u l=100u b=0 m=1
 XR2 rsil1 rsil2 VSS rsil w=0.5u l=100u b=0 m=1
@@ -105,8 +112,6 @@ XR25 rsil24 rsil25 VSS rsil w=0.5u l=100u b=0 m=1
 XR26 rsil25 rsil26 VSS rsil w=0.5u l=100u b=0 m=1
 XR27 rsil26 rsil27 VSS rsil w=0.5u l=100u b=0 m=1
 XR28 rsil27 rsil28 VSS rsil w=0.5u l=100u b=0 m=1
-XR29 rsil28 rsil29 VSS rsil w=0.5u l=100u b=0 m=1
-XR30 rsil29 rsil30 VSS rsil w=0.5u l=100u b=0 m=1
-XR31 rsil30 RT VSS rsil w=0.5u l=100u b=0 m=1
+XR29 rsil28 RT VSS rsil w=0.5u l=100u b=0 m=1
 
 .ends

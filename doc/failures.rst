@@ -54,7 +54,16 @@ Reference
   at ff_hot), XMPB as one hv diode at L = 2 to 10 um (XMP2 in triode at TRIM 0, or 0.2 V more
   than it needs at TRIM 255), and XMPB over XMPD with XMNP still on XMN1's gate (XMNP at 55 mV at
   ss_cold against XMP2 at 120 mV at ff_hot, and a wider XMPB only traded one for the other).
-  Every device of the reference but XMPA now keeps at least 117 mV (next item).
+  Every device of the reference but XMPA then kept at least 117 mV (the IRAIL entry below).
+* **Thin-oxide diode in the cascode bias.** XMPD was an sg13_lv_pmos, which the specification's
+  device rule does not allow in the reference. As an hv diode (4/2 um, its V_SG 0.79 V at
+  ss_cold) it put XMNP at -60 mV at TRIM 255, VDD 2.1 V, ss_cold (margins bench, schematic,
+  scratch folder), because XMPB's source then sat 0.83 V below its well on VDD, and 0.2 V of body
+  effect raised its V_SG to 1.21 V, so cascode_p fell to 0.06 V. XMPB now has a well of its own
+  on its source, and XMPD is an 8/2 um hv diode. XMP2 then keeps more V_SD than it needs (its
+  worst margin is 140 mV at ff_hot, 409 mV at ss_cold), which the wider headroom of the
+  redesigned IRAIL branch allows. Every device of the reference keeps at least 133 mV on the
+  extracted core (next entry but one).
 * **Time step too small when EN fell at ff_hot.** With the new cascode bias the reference start-up
   bench stopped at ff_hot in its EN cycle, 0.93 us after EN fell (20.93 us, "trouble with node
   en_pad"; ``signoff sim signoff/core.toml refstart --corner ff_hot``, extracted core). A copy of
@@ -67,21 +76,41 @@ Reference
   the NMOS row, and none of 13 runs of the case stopped on the extracted core with it (scratch
   copies of the bench's deck).
 
-* **IRAIL mirror out of saturation at TRIM 255 and 2.1 V, three attempts.** XMPA feeds the rail's
-  gate stack without a cascode, and that stack climbs from 1.79 V at TRIM 128 to above 2.04 V at
-  TRIM 255 (ss_cold, 2.1 V), so XMPA keeps -105 mV at ss_cold, -69 mV at tt and +1 mV at ff_hot
-  there (margins bench, extracted core). Scratch runs of the margins bench, schematic, ss_cold:
+* **IRAIL mirror out of saturation at TRIM 255 and 2.1 V.** XMPA fed the rail's gate stack
+  without a cascode, and that stack climbed from 1.79 V at TRIM 128 to above 2.04 V at TRIM 255
+  (ss_cold, 2.1 V), so XMPA kept -105 mV at ss_cold, -69 mV at tt and +1 mV at ff_hot there
+  (margins bench, extracted core). Three attempts on that circuit (margins bench, schematic,
+  ss_cold, scratch folders):
 
-  - The bias above as drawn: -105 mV.
+  - The bias as drawn: -105 mV.
   - XMA of the rail four times wider, so that the stack runs nearer weak inversion: +44 mV, but
-    IRAIL falls by 0.165 V at TRIM 128, which takes the rail and the ring's trip margin down
-    (the trip margin is already short of its budget, "Rail and ring" below).
+    IRAIL falls by 0.165 V at TRIM 128, which takes the rail and the ring's trip margin down.
   - The PMOS mirror twice as wide for a lower V_dsat: -85 mV.
 
-  The stack still climbs 0.27 V over the upper half of the code range in the second attempt, so
-  the cure is either a narrower trim range (TRIM 255 runs at 4.55 MHz at ss_cold against the
-  2.9 MHz that trim_high asks) or a rail stack whose level does not follow the rail current. Both
-  are redesigns of the string or the rail, and the budget stays open in ``signoff/pending``.
+  Cause. The string kept 255 steps of 539 ohm when the drift balance cut the rsil section to
+  38 % of R(128), so R(0)/R(255) was 4.3 and TRIM 255 ran on about five times the TRIM 128
+  current, and the stack's lower diode XMA ran in moderate inversion.
+
+  Cure, in three parts, each needed:
+
+  - A narrower range. The string now has units of 1.77 kohm (LSB 441 ohm) and an unswitched base
+    of six units at its RT end, and the rsil section has 29 units, so R at TRIM 255 is the rsil
+    section and the base (52.3 kohm with the switches), R(128) is 107.4 kohm and R(0)/R(255) is
+    3.11 (``scripts/char_ref.py``, schematic, tt). The current at TRIM 255 is 3.24 times that at
+    TRIM 128 at tt. The first cut (units of 1.92 kohm, four base units, 31 rsil units) put the
+    calibrated codes at 162, 180 and 134 on the extracted core, where the model's code step at
+    ss_cold was 0.83 % against the 0.8 % budget (trim search in scratch folders). Shorter units
+    (1.77 kohm) raised f(128) by 8 % and took the codes down, but raised the rsil share to 40 %,
+    and the drift at TRIM 128 fell at -260 ppm/K at tt (2.96 %, 3.40 % at ff_hot). Two rsil
+    units then moved into the base, which brought the TC back.
+  - IRAIL from a branch of its own: XMNA copies XMN1 at a quarter of its width into the diode
+    XMPAD, and XMPA mirrors it at gm/ID 21 (tt, TRIM 128). IRAIL is 0.11 uA at tt, TRIM 128.
+  - The follower XMF in an isolated p-well tied to RAIL, which lowers the gate that the rail needs
+    by about 0.25 V (next section).
+
+  On the extracted core (``signoff sim signoff/siltagclock.toml margins``, scratch folder) every
+  device keeps at least 286 mV at tt, 208 mV at ss_cold and 133 mV at ff_hot. XMPA keeps 343,
+  208 and 492 mV.
 
 Rail and ring
 -------------
@@ -92,14 +121,42 @@ Rail and ring
   ss_cold), which leaves a 0.14 V margin there. This is short of the 0.2 V that the architecture
   asks for, because the IRAIL mirror needs the follower gate low (``scripts/char_ring.py --corner
   ss_cold``). The attempts that followed are in the next item.
-* **Trip margin short at ss_cold, three attempts.** ``scripts/char_ring.py --trip-only`` gives a
+* **Trip margin short at ss_cold, three attempts.** ``scripts/char_ring.py --trip-only`` gave a
   margin of 0.139 V at ss_cold (schematic) against the 0.2 V budget. Longer switching devices
   (L = 1 um: 0.147 V, L = 2 um: 0.132 V) and a wider PMOS with a narrower NMOS (0.130 V) did not
   help, because Vtn + abs(Vtp) at ss_cold sits close to the rail whatever the sizes (scratch runs
-  of the trip and rail benches with copies of the ring). The margin can only grow with the rail,
-  which the IRAIL mirror's headroom at 2.1 V holds down. The ring meets every row at ss_cold and
-  at the skewed crossings (``doc/crossings.rst``), so the budget stays open in
-  ``signoff/pending``.
+  of the trip and rail benches with copies of the ring). The margin could only grow with the rail,
+  which the IRAIL mirror's headroom at 2.1 V held down. With the follower in its own well (next
+  entry) the gate has 0.25 V more room, and XMB of the stack at 1/2.5 um raises the rail at
+  ss_cold to 0.97 V at TRIM 0 and 1.02 V at TRIM 128. ``scripts/char_ring.py --corner ss_cold
+  --trip-only --codes 0 128`` (the whole oscillator on its schematic, the trip points at the rail
+  and IRING that it gives at each code) then reads 0.208 V at both codes, against 0.099 and
+  0.131 V on the circuit before the change. The same XMB at 2/2 um gave 0.182 and 0.177 V.
+* **Weak-inversion rail stack.** The plan asked for a gate stack of two weak-inversion diodes with
+  its level at TRIM 128 kept, so that the gate moves little with the code. The level cannot be
+  kept that way with the follower on the substrate. Scratch operating points of the stack alone
+  (ideal IRAIL, a follower load of 1.42 times the reference current, schematic) gave:
+
+  - Two hv NMOS diodes of 20/2 um: the gate at 1.48 V at ss_cold, TRIM 128, against the 1.79 V
+    that a 0.94 V rail needs with the follower's V_GS of 0.85 V, which carries about 0.2 V of body
+    effect. With a PMOS diode at the bottom, 1.63 V. A PMOS diode whose well sits on the gate
+    reached the level but put the rail 0.17 and 0.21 V apart from ss_cold to tt and tt to
+    ff_hot, twice the old spread, which would have moved the trim range at every corner.
+  - The follower in an isolated p-well (isolbox) tied to RAIL drops its V_GS to 0.48 V at tt, so
+    two diodes reach the level. With both in weak inversion (XMA 5/2 um, a quarter of the
+    reference current) the gate climbs 0.06 to 0.08 V from TRIM 128 to 255, but the rail's TC at
+    fixed IRAIL is -0.9 to -1.1 mV/K against -0.39 mV/K for the old stack (tt, -40 to 105 C).
+    At -1.5 /V of d ln f / d V_rail that adds 800 to 1100 ppm/K to f, while the rsil share can
+    take about 180 ppm/K (from 38 to 45 % of R(128) with R(128)/R_min held at 2.2).
+
+  XMA therefore stays at gm/ID 17 (0.5/2 um, near its zero-TC point) and XMB at gm/ID 18 on it,
+  with the follower isolated. The gate climbs 0.17 V from TRIM 128 to 255 at ss_cold (1.58 to
+  1.75 V), against 0.29 V before, and ``scripts/char_ring.py`` gives -0.377 mV/K at a fixed
+  IRAIL of 0.125 uA (tt). With XMB at 2/2 um the drift bench gave 1.35 % at tt (schematic), and
+  with 1/2.5 um, which the trip margin needs, 2.30 % at tt, 1.61 % at ss_cold and 2.83 % at
+  ff_hot, falling with temperature. With the final string (29 rsil units, 36.8 % of R(128)) it
+  gives 2.03 % at tt, 1.37 % at ss_cold and 2.50 % at ff_hot on the extracted core
+  (``signoff sim ... drift``, scratch folder).
 * **Slow PMOS bias after a trim step.** The starving PMOS at L = 5 um let BIASP take 4 us to
   settle (scratch trim-step run with bench currents). At L = 2 um it takes under 1 us.
 
@@ -364,7 +421,7 @@ folders, unless they say otherwise.
   so runs of one commit spread by about a minute. To keep that minute, the kit buffer on EN, idle
   after its one edge, is gone from the fixture as well, and the trim search runs only TRIM 0 and 255
   (not the code found) at 2.3 V at ss_cold and ff_hot, where those cases serve the pull alone.
-* **Model at ss_cold, three attempts.** The trim search's check deck at ss_cold runs TRIM 0, 128,
+* **Model at ss_cold (fixed by the headroom redesign).** The trim search's check deck at ss_cold runs TRIM 0, 128,
   255 and the code found at 2.1 V and -40 C, each from EN to 22 us and measured over 14 to 22 us
   (clean-clone run of 3967271, extracted core). The transistors give 0.8787, 1.6952 and
   7.2330 MHz at TRIM 0, 128 and 255, and 2.2001 MHz at the code found (TRIM 164). The model fitted on
@@ -388,16 +445,23 @@ folders, unless they say otherwise.
   faster than the law at TRIM 224, 240 and 255 while the reference current itself follows the
   code smoothly. The same cause shows with the supply: at ss_cold TRIM 255 moves by 14.6 % over
   VDD 2.1 to 2.5 V and TRIM 0 by 0.07 % (pull_255_pct and pull_0_pct of the trim search,
-  clean-clone run of 0ab2d68). The row stays
-  in ``signoff/pending`` until XMPA keeps its saturation margin, and no term follows the triode.
+  clean-clone run of 0ab2d68). No term of the model follows the triode, so the cure is in the
+  circuit ("IRAIL mirror out of saturation" above).
 
   The supply terms were first fitted on TRIM 16 and 240 at 2.5 V. At ss_cold TRIM 240 carries the
   triode at 2.1 V, so VDD_PAIR took up a 7.5 % shift, and the check cases at 2.5 V missed TRIM 255 by
   5.5 % and the code found (TRIM 164) by 4.9 % (same run). Refitted with TRIM 16 and 176 at 2.5 V
   on the scratch decks, the model meets TRIM 0 within 0.03 % and TRIM 112 within 0.5 % at 2.5 V, and
   TRIM 240 and 255 lie 7.5 and 14 % above it, where the transistors at 2.1 V are not in the law.
-  The supply codes are now 16 and 176, and the clean-clone run of 40cfbaf gave 0.03 % at TRIM 0,
+  The supply codes were then 16 and 176, and the clean-clone run of 40cfbaf gave 0.03 % at TRIM 0,
   0.24 % at TRIM 164 and 14.0 % at TRIM 255 at 2.5 V and ss_cold.
+
+  With XMPA in saturation at every code the supply codes are back at 16 and 240. The trim search
+  on the redesigned core (``signoff sim ... trimsearch --samples 0``, extracted core, scratch
+  folder) gives a model error of 0.23, 0.20 and 0.12 % at tt, ss_cold and ff_hot (the largest at
+  TRIM 255 each time), at most 0.22 % at the other end of VDD, and a pull of 0.11 to 0.13 % at
+  TRIM 255. The temperature checks reach 1.37 % at tt and 1.24 % at ss_cold, both at TRIM 255 at
+  105 C, and at most 0.30 % at the codes found; no row reads them.
 
   The fit uses frequency alone, so it cannot separate the pair's curvature from the ring's. Its
   inversion level at TRIM 128 is about 60 with RAIL near 0.8, while V(source2) read through the

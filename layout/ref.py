@@ -17,7 +17,7 @@ PITCH = 0.5                     # metal2 track pitch
 RSIL_X = 4.3                    # left end of the resistor bodies
 RSIL_Y = 1.2                    # bottom dummy
 RSIL_PITCH = 0.7
-RSIL_UNITS = 31
+RSIL_UNITS = 29
 RSIL_TOP = RSIL_Y + (RSIL_UNITS + 1) * RSIL_PITCH + 0.5
 
 # ROWS
@@ -28,17 +28,25 @@ ROWS = {
     "pair": {"y0": BASE, "rail": ("VSS", BASE + 5.61, BASE + 6.11),
              "tracks": {"source2": 0, "drain2": 1, "gate_n": 2}},
     "nmos": {"y0": BASE + 6.8, "rail": ("VSS", BASE + 5.61, BASE + 6.11),
-             "tracks": {"cascode_p": 0, "gate_n": 1, "stack_n": 2, "EN": 2, "cascode_n": 3,
+             "tracks": {"cascode_p": 0, "gate_a": 0, "gate_n": 1, "stack_n": 2, "EN": 2, "cascode_n": 3,
                         "drain2": 4, "gate_p": 5, "disable": 6, "start_b": 7, "latch": 8, "en_b": 9}},
-    "mirror": {"y0": BASE + 13.1, "rail": ("VDD", BASE + 21.55, BASE + 22.0),
+    "mirror": {"y0": BASE + 13.1, "rail": ("VDD", BASE + 23.55, BASE + 24.0),
                "tracks": {"gate_p": 0, "drain_p2": 1, "ring_tap": 2, "IRAIL": 3, "gate_n": 4,
-                          "IRING": 5, "cascode_p": 6}},
-    "pmos": {"y0": BASE + 22.65, "rail": ("VDD", BASE + 27.25, BASE + 27.75),
+                          "IRING": 5, "cascode_p": 6, "gate_a": 7}},
+    "pmos": {"y0": BASE + 24.65, "rail": ("VDD", BASE + 29.25, BASE + 29.75),
              "tracks": {"gate_p": 0, "cascode_n": 1, "cascode_p": 2, "en_b": 3, "latch": 4,
                         "disable": 5, "start_b": 6, "inject": 7, "cascode_s": 7, "gate_n": 8}},
 }
-WELL = (BASE + 12.45, BASE + 28.37)
-HEIGHT = BASE + 29.28
+WELL = (BASE + 12.45, BASE + 30.37)
+HEIGHT = BASE + 31.28
+
+# XMPB WELL
+# XMPB has its body on cascode_s and sits in a well of its own at the top left. The VDD well keeps
+# 1.8 um (NW.b1) clear of it and steps down over the mirror row's cascodes below.
+ISLAND = (1.08, ROWS["pmos"]["y0"] - 0.62, 5.02, WELL[1])
+ISLAND_TIE = (1.7, 4.4)                     # x span, level with the pmos rail
+VDD_LEFT = ISLAND[2] + 1.83                 # left edge of the VDD well beside the island
+VDD_STEP = ROWS["mirror"]["y0"] + 7.5       # top of the VDD well left of VDD_LEFT
 
 # DEVICES
 # name: (kind, w, l, ng, row, x, source/drain nets from left to right, gate net)
@@ -50,10 +58,11 @@ DEVICES = {
     "XMN2b": ("nmosHV", 5, 20, 1, "pair", 65.24, ["source2", "drain2"], "gate_n"),
     "DN2": ("nmosHV", 5, 20, 1, "pair", 86.52, ["VSS", "VSS"], "VSS"),
 
-    # cascode bias, cascode, latch and hold
+    # cascode bias, IRAIL copy of XMN1, cascode, latch and hold
     "XMNP": ("nmosHV", 4, 5, 1, "nmos", 1.6, ["cascode_p", "VSS"], "stack_n"),
     "XMNS2": ("nmosHV", 4, 5, 1, "nmos", 7.88, ["VSS", "stack_n"], "stack_n"),
     "XMCL": ("nmosHV", 5, 5, 1, "nmos", 14.16, ["VSS", "VSS"], "latch"),
+    "XMNA": ("nmosHV", 1.25, 20, 1, "nmos", 21.5, ["VSS", "gate_a"], "gate_n"),
     "XMNS1": ("nmosHV", 2, 5, 1, "nmos", 44.16, ["stack_n", "cascode_n"], "cascode_n"),
     "XMNC": ("nmosHV", 10, 5, 2, "nmos", 50.44, ["drain2", "gate_p", "drain2"], "cascode_n"),
     "XMND": ("nmosHV", 1, 0.45, 1, "nmos", 62.1, ["gate_n", "VSS"], "disable"),
@@ -62,23 +71,29 @@ DEVICES = {
     "XMNQ": ("nmosHV", 0.5, 2, 1, "nmos", 69.39, ["VSS", "latch"], "en_b"),
     "XMENB": ("nmosHV", 1, 0.45, 1, "nmos", 72.67, ["en_b", "VSS"], "EN"),
 
-    # output cascodes and interdigitated mirror 1 2 R A A R 2 1
+    # output cascodes and interdigitated mirror 1 2 R R 2 1
     "XMPCR": ("pmosHV", 12, 2, 2, "mirror", 1.7, ["ring_tap", "IRING", "ring_tap"], "cascode_p"),
     "XMPC": ("pmosHV", 12, 2, 2, "mirror", 7.36, ["drain_p2", "gate_n", "drain_p2"], "cascode_p"),
     "DP1": ("pmosHV", 8, 5, 1, "mirror", 13.02, ["VDD", "VDD"], "VDD"),
     "XMP1a": ("pmosHV", 8, 5, 1, "mirror", 19.3, ["gate_p", "VDD"], "gate_p"),
     "XMP2a": ("pmosHV", 8, 5, 1, "mirror", 25.58, ["VDD", "drain_p2"], "gate_p"),
     "XMPRa": ("pmosHV", 8, 5, 1, "mirror", 31.86, ["ring_tap", "VDD"], "gate_p"),
-    "XMPAa": ("pmosHV", 8, 5, 1, "mirror", 38.14, ["VDD", "IRAIL"], "gate_p"),
-    "XMPAb": ("pmosHV", 8, 5, 1, "mirror", 44.42, ["IRAIL", "VDD"], "gate_p"),
-    "XMPRb": ("pmosHV", 8, 5, 1, "mirror", 50.7, ["VDD", "ring_tap"], "gate_p"),
-    "XMP2b": ("pmosHV", 8, 5, 1, "mirror", 56.98, ["drain_p2", "VDD"], "gate_p"),
-    "XMP1b": ("pmosHV", 8, 5, 1, "mirror", 63.26, ["VDD", "gate_p"], "gate_p"),
-    "DP2": ("pmosHV", 8, 5, 1, "mirror", 69.54, ["VDD", "VDD"], "VDD"),
+    "XMPRb": ("pmosHV", 8, 5, 1, "mirror", 38.14, ["VDD", "ring_tap"], "gate_p"),
+    "XMP2b": ("pmosHV", 8, 5, 1, "mirror", 44.42, ["drain_p2", "VDD"], "gate_p"),
+    "XMP1b": ("pmosHV", 8, 5, 1, "mirror", 50.7, ["VDD", "gate_p"], "gate_p"),
+    "DP2": ("pmosHV", 8, 5, 1, "mirror", 56.98, ["VDD", "VDD"], "VDD"),
+
+    # IRAIL mirror, interdigitated AD A A AD
+    "DP3": ("pmosHV", 10, 5, 1, "mirror", 63.26, ["VDD", "VDD"], "VDD"),
+    "XMPADa": ("pmosHV", 10, 5, 1, "mirror", 69.54, ["gate_a", "VDD"], "gate_a"),
+    "XMPAa": ("pmosHV", 10, 5, 1, "mirror", 75.82, ["VDD", "IRAIL"], "gate_a"),
+    "XMPAb": ("pmosHV", 10, 5, 1, "mirror", 82.1, ["IRAIL", "VDD"], "gate_a"),
+    "XMPADb": ("pmosHV", 10, 5, 1, "mirror", 88.38, ["VDD", "gate_a"], "gate_a"),
+    "DP4": ("pmosHV", 10, 5, 1, "mirror", 94.66, ["VDD", "VDD"], "VDD"),
 
     # cascode bias, enable latch, hold and start-up
     "XMPB": ("pmosHV", 2.4, 2, 1, "pmos", 1.7, ["cascode_s", "cascode_p"], "cascode_p"),
-    "XMPD": ("pmos", 0.5, 4, 1, "pmos", 7.0, ["VDD", "cascode_s"], "cascode_s"),
+    "XMPD": ("pmosHV", 8, 2, 2, "pmos", 8.0, ["VDD", "cascode_s", "VDD"], "cascode_s"),
     "XMPN": ("pmosHV", 3.2, 5, 1, "pmos", 22.98, ["VDD", "cascode_n"], "gate_p"),
     "XMPE": ("pmosHV", 0.6, 5, 1, "pmos", 29.26, ["VDD", "en_b"], "gate_p"),
     "XMPL": ("pmosHV", 0.5, 5, 1, "pmos", 35.54, ["en_b", "VDD"], "latch"),
@@ -94,20 +109,17 @@ DEVICES = {
 # Gates joined by one poly bar below the row, contacted on the named device
 GATE_BARS = [
     (["XMN2a", "XMN1", "XMN2b"], "XMN1"),
-    (["XMP1a", "XMP2a", "XMPRa", "XMPAa", "XMPAb", "XMPRb", "XMP2b", "XMP1b"], "XMP1a"),
+    (["XMP1a", "XMP2a", "XMPRa", "XMPRb", "XMP2b", "XMP1b"], "XMP1a"),
+    (["XMPADa", "XMPAa", "XMPAb", "XMPADb"], "XMPADa"),
     (["XMPCR", "XMPC"], "XMPCR"),
 ]
 
 # Metal3 spines between rows, by x.
 SPINES = {
-    "gate_n": 45.6, "drain2": 56.1, "gate_p": 24.0, "cascode_n": 47.6, "cascode_p": 12.6,
+    "gate_n": 45.6, "gate_a": 43.0, "drain2": 56.1, "gate_p": 24.0, "cascode_n": 47.6, "cascode_p": 12.6,
     "en_b": 73.4, "latch": 68.2, "disable": 66.5, "start_b": 104.9,
     "EN": 76.0, "IRAIL": 77.5, "VDD": 74.6,
 }
-
-# Opening in ThickGateOx over the thin-oxide diode XMPD, 0.35 um from its gate (TGO.d) and 0.3 um
-# over the mirror row's supply tap (TGO.a)
-TGO_HOLE = (5.3, ROWS["pmos"]["y0"] - 0.35, 13.7, ROWS["pmos"]["y0"] + 1.3)
 
 # MIM
 CAP_X, CAP_Y = 102.9, HEIGHT - 5.8   # MIM origin, the top right corner
@@ -213,13 +225,15 @@ def draw():
     nwell_right = max(d.right for d in devices.values() if d.kind.startswith("pmos")) + 0.7
     for row in ("mirror", "pmos"):
         _, y0, y1 = ROWS[row]["rail"]
-        ntap(cell, 1.55, y0, nwell_right - 0.65, y1)
-    rect(cell, "nwell", 0.9, WELL[0], nwell_right, WELL[1])
-    x0, y0, x1, y1 = TGO_HOLE
-    rect(cell, "thickgateox", 0.95, BASE - 0.52, WIDTH - 0.95, y0)
-    rect(cell, "thickgateox", 0.95, y1, WIDTH - 0.95, WELL[1])
-    rect(cell, "thickgateox", 0.95, y0, x0, y1)
-    rect(cell, "thickgateox", x1, y0, WIDTH - 0.95, y1)
+        ntap(cell, VDD_LEFT + 0.62, y0, nwell_right - 0.65, y1)
+    rect(cell, "nwell", 0.9, WELL[0], nwell_right, VDD_STEP)
+    rect(cell, "nwell", VDD_LEFT, WELL[0], nwell_right, WELL[1])
+    rect(cell, "thickgateox", 0.95, BASE - 0.52, WIDTH - 0.95, WELL[1])
+
+    # XMPB well and its tie
+    rect(cell, "nwell", *ISLAND)
+    _, y0, y1 = ROWS["pmos"]["rail"]
+    ntap(cell, ISLAND_TIE[0], y0, ISLAND_TIE[1], y1)
     for row in ("mirror", "pmos"):
         members = [d for d in devices.values() if d.row == row]
         top = max(d.y + d.height for d in members)
@@ -271,6 +285,10 @@ def draw():
         rect(cell, "cont", x - 0.08, y - 0.34, x + 0.08, y - 0.18)
         rect(cell, "metal1", x - 0.08, y - 0.39, x + 0.08, y - 0.18)
         reach(x, y - 0.3, contacted.row, contacted.gate)
+
+    # XMPB tie to cascode_s
+    _, y0, _ = ROWS["pmos"]["rail"]
+    reach(sum(ISLAND_TIE) / 2, y0 + 0.05, "pmos", "cascode_s")
 
     # RSIL SECTION
     # The PCell is turned a quarter so that the bodies run along x under the pair.

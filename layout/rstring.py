@@ -7,16 +7,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 # ARRAY GRID
-# Rows of the 23-column array, top row first; each digit is the bit whose segment holds that
-# unit. Every bit is point-symmetric about the centre unit (row 1, column 11).
+# Rows of the 25-column array, top row first; each digit is the bit whose segment holds that
+# unit and b the unswitched base. Every group is point-symmetric about the
+# centre unit (row 1, column 12).
 BITS = [
-    "77777666540105566777777",
-    "77777666543234566677777",
-    "77777766550104566677777",
+    "b77777666540105566777777b",
+    "b77777666543234566677777b",
+    "b77777766550104566677777b",
 ]
-COLUMNS = 23
+COLUMNS = 25
+UNIT_LENGTH = 6.6
+HEAD = UNIT_LENGTH + 0.43  # top of the upper head above the unit origin
 PITCH_X = 1.82          # SalBlock space 0.42 between units
-PITCH_Y = 11.45         # four metal2 tracks in every channel
+PITCH_Y = UNIT_LENGTH + 3.35  # four metal2 tracks in every channel
 ORIGIN_X = 1.6          # dummy column -1
 ORIGIN_Y = 4.25         # dummy row below the array
 RING = 1.0
@@ -50,56 +53,58 @@ def between(column):
 # Row i holds XMi between bus i (below) and bus i+1 (above); XM0 is split into XM0A on top
 # and XM0B under the array, next to the two halves of tap1.
 FINGERS = {7: 1, 6: 2, 5: 4, 4: 8, 3: 16, 2: 32, 1: 64, 0: 64}
-BUSES = ["VSS", "tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "RT"]
+BUSES = ["VSS", "tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7", "head"]
 ROW_PITCH = 2.2
 # Left edge of each switch row, between the risers of its two buses
-ROW_LEFT = {0: 7.47, 1: 7.47, 2: 17.5, 3: 19.7, 4: 22.7, 5: 21.3, 6: 26.4, 7: 21.7}
+ROW_LEFT = {0: 9.29, 1: 9.29, 2: 19.32, 3: 21.52, 4: 24.52, 5: 23.12, 6: 28.22, 7: 23.52}
 
 # PORTS
 # Gate line of each switch; the TRIM ports sit on top of them. A gate line never shares x
 # with a riser that passes its row.
-GATE_X = {7: over(2), 6: over(5), 5: over(9), 4: over(11), 3: over(13), 2: between(16),
-          1: between(18), 0: over(20)}
-VSS_PORT_X = 45.3
+GATE_X = {7: over(3), 6: over(6), 5: over(10), 4: over(12), 3: over(14), 2: between(17),
+          1: between(19), 0: over(21)}
+VSS_PORT_X = 47.12
+RT_VIA_X = 0.5          # RT leaves metal3 here, as the head risers block it in channel 3
 
 
 # STRING
 # Each series segment is a path of (row, column, side entered); the unit is left by its other
 # side. Side B faces channel `row`, side T faces channel `row + 1`.
 SERIES = {
-    7: ("RT", "tap7", [
-        (2, 0, "T"), (1, 0, "T"), (0, 0, "T"), (0, 1, "B"), (1, 1, "B"), (2, 1, "B"),
-        (2, 2, "T"), (1, 2, "T"), (0, 2, "T"), (0, 3, "B"), (1, 3, "B"), (2, 3, "B"),
-        (2, 4, "T"), (1, 4, "T"), (0, 4, "T"), (0, 5, "B"),
-        (0, 22, "B"), (1, 22, "B"), (2, 22, "B"), (2, 21, "T"), (1, 21, "T"), (0, 21, "T"),
-        (0, 20, "B"), (1, 20, "B"), (2, 20, "B"), (2, 19, "T"), (1, 19, "T"), (0, 19, "T"),
-        (0, 18, "B"), (1, 18, "B"), (2, 18, "B"), (2, 17, "T")]),
+    "b": ("RT", "head", [(2, 24, "T"), (1, 24, "T"), (0, 24, "T"), (0, 0, "B"), (1, 0, "B"), (2, 0, "B")]),
+    7: ("head", "tap7", [
+        (2, 1, "T"), (1, 1, "T"), (0, 1, "T"), (0, 2, "B"), (1, 2, "B"), (2, 2, "B"),
+        (2, 3, "T"), (1, 3, "T"), (0, 3, "T"), (0, 4, "B"), (1, 4, "B"), (2, 4, "B"),
+        (2, 5, "T"), (1, 5, "T"), (0, 5, "T"), (0, 6, "B"),
+        (0, 23, "B"), (1, 23, "B"), (2, 23, "B"), (2, 22, "T"), (1, 22, "T"), (0, 22, "T"),
+        (0, 21, "B"), (1, 21, "B"), (2, 21, "B"), (2, 20, "T"), (1, 20, "T"), (0, 20, "T"),
+        (0, 19, "B"), (1, 19, "B"), (2, 19, "B"), (2, 18, "T")]),
     6: ("tap7", "tap6", [
-        (2, 16, "B"), (2, 15, "T"), (1, 15, "T"), (0, 15, "T"), (0, 16, "B"), (1, 16, "B"),
-        (1, 17, "T"), (0, 17, "T"),
-        (0, 6, "T"), (0, 7, "B"), (1, 7, "B"), (2, 7, "B"), (2, 6, "T"), (1, 6, "T"),
-        (1, 5, "B"), (2, 5, "B")]),
+        (2, 17, "B"), (2, 16, "T"), (1, 16, "T"), (0, 16, "T"), (0, 17, "B"), (1, 17, "B"),
+        (1, 18, "T"), (0, 18, "T"),
+        (0, 7, "T"), (0, 8, "B"), (1, 8, "B"), (2, 8, "B"), (2, 7, "T"), (1, 7, "T"),
+        (1, 6, "B"), (2, 6, "B")]),
     5: ("tap6", "tap5", [
-        (2, 8, "T"), (1, 8, "T"), (0, 8, "T"), (0, 9, "B"),
-        (2, 13, "B"), (2, 14, "T"), (1, 14, "T"), (0, 14, "T")]),
-    4: ("tap5", "tap4", [(0, 13, "B"), (1, 13, "B"), (2, 9, "T"), (1, 9, "T")]),
-    3: ("tap4", "tap3", [(1, 10, "B"), (1, 12, "T")]),
-    2: ("tap3", "tap2", [(1, 11, "B")]),
+        (2, 9, "T"), (1, 9, "T"), (0, 9, "T"), (0, 10, "B"),
+        (2, 14, "B"), (2, 15, "T"), (1, 15, "T"), (0, 15, "T")]),
+    4: ("tap5", "tap4", [(0, 14, "B"), (1, 14, "B"), (2, 10, "T"), (1, 10, "T")]),
+    3: ("tap4", "tap3", [(1, 11, "B"), (1, 13, "T")]),
+    2: ("tap3", "tap2", [(1, 12, "B")]),
 }
 
 # Units of the parallel segments, as (row, column, net on side B, net on side T)
 PARALLEL = [
-    (2, 11, "tap2", "tap1"), (0, 11, "tap1", "tap2"),
-    (2, 10, "VSS", "tap1"), (2, 12, "VSS", "tap1"), (0, 10, "tap1", "VSS"), (0, 12, "tap1", "VSS"),
+    (2, 12, "tap2", "tap1"), (0, 12, "tap1", "tap2"),
+    (2, 11, "VSS", "tap1"), (2, 13, "VSS", "tap1"), (0, 11, "tap1", "VSS"), (0, 13, "tap1", "VSS"),
 ]
 
 # Metal3 verticals: net -> x. A vertical joins every channel track of its net and, for the
-# taps, rises to the net's bus in the stack.
+# taps and head, rises to the net's bus in the stack.
 VERTICALS = {
-    "s7_16": [between(5)], "s6_8": [between(6)], "s5_4": [between(13)], "s4_2": [between(14)],
-    "RT": [over(0), over(1)], "tap7": [over(16), over(17)], "tap6": [over(6), over(7)],
-    "tap5": [over(14)], "tap4": [over(9)], "tap3": [over(13)], "tap2": [over(11)],
-    "tap1": [over(10), over(12)], "VSS": [over(8)],
+    "s7_16": [between(6)], "s6_8": [between(7)], "s5_4": [between(14)], "s4_2": [between(15)],
+    "head": [over(1), over(2)], "tap7": [over(17), over(18)], "tap6": [over(7), over(8)],
+    "tap5": [over(15)], "tap4": [over(10)], "tap3": [over(14)], "tap2": [over(12)],
+    "tap1": [over(11), over(13)], "VSS": [over(9)],
 }
 
 # Jumps whose vertical has room for two via2
@@ -107,11 +112,11 @@ WIDE = {"s7_16": (0.62, 2), "s6_8": (0.62, 2)}
 
 # Channel tracks, (net, channel) -> track, 0 the lowest
 TRACKS = {
-    ("s7_16", 0): 0, ("s6_8", 0): 1, ("tap1", 0): 2, ("tap5", 0): 2,
+    ("s7_16", 0): 0, ("s6_8", 0): 1, ("tap1", 0): 2, ("tap5", 0): 2, ("base3", 0): 3,
     ("s7_16", 1): 0, ("s6_8", 1): 0, ("VSS", 1): 0, ("s5_4", 1): 1, ("tap4", 1): 2, ("tap2", 1): 3,
     ("tap3", 1): 2,
     ("VSS", 2): 0, ("s3_1", 2): 1, ("tap2", 2): 2, ("s5_4", 2): 1, ("s4_2", 2): 2, ("tap7", 2): 0,
-    ("RT", 3): 0, ("tap6", 3): 0, ("s4_2", 3): 0, ("tap1", 3): 1,
+    ("head", 3): 0, ("tap6", 3): 0, ("s4_2", 3): 0, ("tap1", 3): 1, ("RT", 3): 2,
 }
 
 
@@ -121,10 +126,11 @@ def build_nets():
     for bit, (start, end, path) in SERIES.items():
         for row, column, _ in path:
             assert BITS[2 - row][column] == str(bit), (bit, row, column)
+        prefix = "base" if bit == "b" else f"s{bit}_"
         previous = start
         for index, (row, column, side) in enumerate(path):
             nets.setdefault(previous, []).append((row, column, side))
-            previous = end if index == len(path) - 1 else f"s{bit}_{index + 1}"
+            previous = end if index == len(path) - 1 else f"{prefix}{index + 1}"
             nets.setdefault(previous, []).append((row, column, "T" if side == "B" else "B"))
     for row, column, bottom, top in PARALLEL:
         assert BITS[2 - row][column] in "01"
@@ -153,12 +159,12 @@ def stub_vias(column, side):
 
 
 def track_y(channel_index, track):
-    head_top = row_y(channel_index - 1) + 8.53
+    head_top = row_y(channel_index - 1) + HEAD
     return head_top + 0.325 + track * TRACK_PITCH
 
 
 def stack_row_y(row):
-    return row_y(3) + 9.25 + row * ROW_PITCH
+    return row_y(3) + HEAD + 0.72 + row * ROW_PITCH
 
 
 def bus_band(bus):
@@ -201,7 +207,7 @@ def draw_ring(cell):
 
 
 def draw_units(cell):
-    unit = kit.device("rppd", w="1u", l="8.1u", b=0)
+    unit = kit.device("rppd", w="1u", l=f"{UNIT_LENGTH}u", b=0)
     for row in range(-1, 4):
         for column in range(-1, COLUMNS + 1):
             kit.place(cell, unit, column_x(column), row_y(row))
@@ -209,9 +215,9 @@ def draw_units(cell):
     # dummy ties
     left, right = column_x(-1) + 0.02, column_x(COLUMNS) + 0.98
     for row in (-1, 3):
-        for offset in (-0.43, 8.23):
+        for offset in (-0.43, HEAD - 0.3):
             kit.rect(cell, "metal1", left, row_y(row) + offset, right, row_y(row) + offset + 0.3)
-    bottom, top = row_y(-1) - 0.43, row_y(3) + 8.53
+    bottom, top = row_y(-1) - 0.43, row_y(3) + HEAD
     kit.rect(cell, "metal1", INSET + 0.08, bottom, column_x(-1) + 0.98, top)
     kit.rect(cell, "metal1", column_x(COLUMNS) + 0.02, bottom, WIDTH - INSET - 0.08, top)
 
@@ -227,7 +233,7 @@ def adjacent(first, second):
 
 def head_span(row, side):
     base = row_y(row)
-    return (base + 8.23, base + 8.53) if side == "T" else (base - 0.43, base - 0.13)
+    return (base + HEAD - 0.3, base + HEAD) if side == "T" else (base - 0.43, base - 0.13)
 
 
 def draw_string(cell, nets):
@@ -259,7 +265,7 @@ def draw_string(cell, nets):
             index = channel(row, side)
             x, y = stub_x(column, side), track_y(index, TRACKS[(net, index)])
             if side == "T":
-                head = row_y(row) + 8.53
+                head = row_y(row) + HEAD
                 kit.rect(cell, "metal1", x - 0.15, head - 0.3, x + 0.15, y + 0.145)
             else:
                 head = row_y(row) - 0.43
@@ -303,7 +309,7 @@ def draw_string(cell, nets):
 
 def track_spans(nets):
     """x extent of every channel track, (net, channel) -> (left, right)."""
-    points = {}
+    points = {("RT", 3): [RT_VIA_X]}
     for net, terminals in nets.items():
         for row, column, side in terminals:
             points.setdefault((net, channel(row, side)), []).extend(stub_vias(column, side))
@@ -368,7 +374,7 @@ def draw_switches(cell):
         for x in VERTICALS[bus]:
             left, right = min(left, x - RISER_WIDTH / 2), max(right, x + RISER_WIDTH / 2)
         if bus == "VSS":
-            kit.rect(cell, "metal1", column_x(-1) + 0.02, row_y(3) + 8.23, column_x(COLUMNS) + 0.98, high)
+            kit.rect(cell, "metal1", column_x(-1) + 0.02, row_y(3) + HEAD - 0.3, column_x(COLUMNS) + 0.98, high)
             left, right = column_x(-1) + 0.02, column_x(COLUMNS) + 0.98
         strap(cell, left, right, low, high, VERTICALS[bus])
 
@@ -399,7 +405,7 @@ def draw_ports(cell):
         vias(cell, "via2", VSS_PORT_X, middle + dy, 3)
     y = track_y(3, TRACKS[("RT", 3)])
     ports["RT"] = ("metal3", (0.0, y - 0.5, 1.0, y + 0.5))
-    kit.rect(cell, "metal3", 0.0, y - 0.5, VERTICALS["RT"][0], y + 0.5)
+    via(cell, "via2", RT_VIA_X, y)
     for name, (layer, box) in ports.items():
         kit.rect(cell, layer, *box)
     return ports

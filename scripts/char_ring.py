@@ -11,7 +11,8 @@ from siltagclock import measure, spice, tables  # noqa: E402
 
 TEMPS = [-40, 0, 27, 65, 105]
 IRING = 0.5e-6
-IRAIL = 0.5e-6
+# A quarter of a reference branch at tt, TRIM 128, as the reference's IRAIL copy gives
+IRAIL = 0.125e-6
 SETTLE = 4e-6
 STOP = 12e-6
 
@@ -65,11 +66,37 @@ def real_rail(corner, temp, vdd, i_rail, folder, name, wires):
     return result
 
 
-def trip(corner, temp, v_rail, folder, wires):
+def coded_rail(corner, code, folder, wires):
+    """Rail and IRING of the whole oscillator (schematic) at a TRIM code, averaged over whole periods."""
+    cells = [ROOT / f"cells/{name}.spice" for name in ("ref", "rstring", "ring", "rail", "restorer")] + [wires]
+    bits = " ".join(f"t{bit}" for bit in range(7, -1, -1))
+    spec = {**spice.CORNERS, **spice.CROSSINGS}[corner]
+    source = ("".join(f".include {path}\n" for path in cells) + f".include {ROOT / 'cells/osc.spice'}\n"
+              + f"vdd vdd 0 pwl(0 0 1u {spec['vdd']})\nvddd vddd 0 pwl(0 0 1u {spec['vddd']})\n"
+              + f"ven en 0 pwl(0 0 2u 0 2.005u {spec['vddd']})\n"
+              + "".join(f"vt{bit} t{bit} 0 {spec['vddd'] * ((code >> bit) & 1)}\n" for bit in range(8))
+              + f"x1 vdd vddd 0 en {bits} clk osc\n")
+    probe = "@n.x1.xcore.xring.xmbn.nsg13_lv_nmos[ids]"
+    deck = (f"* ring rail at TRIM {code}\n" + spice.header(corner) + source + ".options method=gear reltol=1e-4\n"
+            + ".control\nset wr_singlescale\n"
+            + f"save v(x1.outp) v(x1.rail) {probe}\ntran 5n {STOP + 8e-6} 0 5n uic\n"
+            + f"wrdata coded.txt v(x1.outp) v(x1.rail) {probe}\n.endc\n.end\n")
+    spice.run(deck, folder, f"coded_{code}")
+    data = tables.read_columns(Path(folder) / "coded.txt")
+    times = [row[0] for row in data]
+    tap, rail, bias = ([row[k] for row in data] for k in (1, 2, 3))
+    edges = measure.crossings(times, tap, max(rail) / 2, "rise", STOP)
+    if len(edges) < 6:
+        raise RuntimeError(f"the oscillator did not run at TRIM {code} in {folder}")
+    first, last = edges[0], edges[-1]
+    return measure.mean_over(times, rail, first, last), abs(measure.mean_over(times, bias, first, last))
+
+
+def trip(corner, temp, v_rail, folder, wires, i_ring=IRING):
     """Stage 1 input levels at which its NMOS and PMOS carry half of their largest current, output held mid-rail."""
     probe = ["@n.xring.xstage1.xmn.nsg13_lv_nmos[ids]", "@n.xring.xstage1.xmp.nsg13_lv_pmos[ids]"]
     deck = ("* ring trip points\n" + spice.header(corner, temp) + includes(wires)
-            + f"vrail rail 0 {v_rail:.6f}\niiring 0 iring {IRING:.6g}\nvin outp 0 0\nvout outn 0 {v_rail / 2:.6f}\n"
+            + f"vrail rail 0 {v_rail:.6f}\niiring 0 iring {i_ring:.6g}\nvin outp 0 0\nvout outn 0 {v_rail / 2:.6f}\n"
             + "xring rail 0 iring outp outn ring\n"
             + ".control\nset wr_singlescale\nsave " + " ".join(probe) + "\n"
             + f"dc vin 0 {v_rail:.6f} 0.001\nwrdata trip.txt " + " ".join(probe) + "\n.endc\n.end\n")
@@ -103,6 +130,8 @@ def main():
     parser.add_argument("--work", default="build/char_ring")
     parser.add_argument("--corner", default="tt", choices=sorted({**spice.CORNERS, **spice.CROSSINGS}))
     parser.add_argument("--trip-only", action="store_true", help="only the trip margin, on the rail of a single run")
+    parser.add_argument("--codes", type=int, nargs="+", help="with --trip-only: the margin at the rail and IRING "
+                        "that the whole oscillator gives at these TRIM codes")
     parser.add_argument("--wires", default=str(ROOT / "cells/wireloads.spice"))
     args = parser.parse_args()
     work = Path(args.work) / args.corner
@@ -113,6 +142,14 @@ def main():
     if not wires.exists():
         parser.error(f"no wire loads at {wires}")
 
+    if args.trip_only and args.codes:
+        for code in args.codes:
+            v_rail, i_ring = coded_rail(corner, code, work, wires)
+            low, high = trip(corner, spec["temp"], v_rail, work, wires, i_ring)
+            print(f"v_rail_{code}_v = {v_rail:.4f}")
+            print(f"i_ring_{code}_ua = {i_ring * 1e6:.4f}")
+            print(f"trip_margin_{code}_v = {high - low:.4f}")
+        return
     if args.trip_only:
         run = real_rail(corner, spec["temp"], vdd, IRAIL, work, "rail_trip", wires)
         low, high = trip(corner, spec["temp"], run["rail"], work, wires)

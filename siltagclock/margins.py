@@ -26,7 +26,7 @@ RUN_TIMEOUT = 900
 # Devices judged, by their names in cells/ref.spice: the pair, the mirror, the cascodes, the
 # cascode bias and the outputs. The enable latch, the power-down hold and the start-up switches
 # are off while the reference runs and have no saturation to keep.
-DEVICES = ("XMN1", "XMN2", "XMP1", "XMP2", "XMNC", "XMPC", "XMPR", "XMPCR", "XMPA",
+DEVICES = ("XMN1", "XMN2", "XMP1", "XMP2", "XMNC", "XMPC", "XMPR", "XMPCR", "XMNA", "XMPAD", "XMPA",
            "XMPN", "XMNS1", "XMNS2", "XMNP", "XMPB", "XMPD")
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 

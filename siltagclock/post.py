@@ -20,7 +20,8 @@ TRIM_TEMPS = (-40, 27, 105)
 PULL_VDD = (2.1, 2.3, 2.5)
 PULL_VDDD = (1.08, 1.2, 1.32)
 DRIFT_TEMPS = (-40, 0, 27, 65, 105)
-CURRENT_CODES = (120, 152)
+# TRIM codes that bracket 2.2 MHz at tt
+CURRENT_CODES = (144, 176)
 
 # Windows, in seconds from the start of each transient
 SETTLED = (14e-6, 22e-6)  # within 0.05 % of an 18 to 30 us window in 74 runs (doc/failures.rst)
@@ -53,6 +54,8 @@ REFSTART_EN_CYCLE = "reenable"  # the only case in which EN falls
 REFSTART_BAND = 0.05
 REFSTART_TAIL = 25e-6  # run after each moment: the 20 us limit and a margin
 REFSTART_EN_DELAY = 0.1e-6  # EN edge of 5 ns through the kit buffer
+# The bench reads the reference through IRAIL, a quarter copy of a branch (0.09 uA at ss_cold)
+REFSTART_RUNNING_MIN = 25e-9
 
 
 # CASE CHECKS
@@ -334,7 +337,7 @@ def check_refstart_case(data, case, moment, corner):
 
 def refstart(folder, corner):
     running = running_current(folder)
-    if running < 0.1e-6:
+    if running < REFSTART_RUNNING_MIN:
         raise measure.MeasureError(f"the running state carries {running * 1e6:.3g} uA, so the reference is off there")
     yield "running_ua", running * 1e6
     check_temperatures(folder, {case: corner.temp for case in REFSTART_CASES})

@@ -30,6 +30,8 @@ def header(corner, temp=None, mismatch=False):
         f".lib {folder}/cornerMOShv.lib mos_{spec['process']}{end}",
         f".lib {folder}/cornerRES.lib res_{spec['res']}{end}",
         f".lib {folder}/cornerCAP.lib cap_{spec['cap']}{end}",
+        # the follower's isolated well (isolbox)
+        f".lib {folder}/cornerDIO.lib dio_{spec['process'] if spec['process'] in ('ss', 'ff') else 'tt'}",
         f".temp {spec['temp'] if temp is None else temp}",
         f".param vdd={spec['vdd']} vddd={spec['vddd']}",
     ]

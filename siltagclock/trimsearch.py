@@ -16,10 +16,8 @@ VDD_RANGE = (2.1, 2.5)
 
 # Codes of the fit; the model is judged at CHECK_CODES, which the fit never uses
 FIT_CODES = (16, 64, 112, 176, 240)
-# Codes at the other VDD and at the first other temperature. The supply codes stay below TRIM 208,
-# above which XMPA, the reference's IRAIL output, leaves saturation at 2.1 V and ss_cold: fitted on
-# TRIM 240 there, the supply terms missed the codes that calibrate by 5 % at 2.5 V (doc/failures.rst).
-SUPPLY_CODES = (16, 176)
+# Codes at the other VDD and at the first other temperature
+SUPPLY_CODES = (16, 240)
 TEMP_CODES = (16, 240)
 CHECK_CODES = (0, 128, 255)
 # Codes that settle within post.FAST_SETTLED: TRIM 255 (144 trim runs), and TRIM 240, whose f over 8 to
@@ -183,6 +181,13 @@ def search(folder, parameters, corner):
     return int(found.group(1)), float(found.group(2))
 
 
+def code_step_pct(parameters, code, corner):
+    """The model's larger frequency step from the code found to either neighbour, in percent."""
+    neighbours = [other for other in (code - 1, code + 1) if 0 <= other <= 255]
+    here = fit.frequency(parameters, code, corner.vdd, corner.temp)
+    return max(abs(fit.frequency(parameters, other, corner.vdd, corner.temp) / here - 1) * 100 for other in neighbours)
+
+
 # BENCH
 
 def run(folder, environ):
@@ -215,6 +220,7 @@ def run(folder, environ):
     yield "trim_found", code
     yield "search_error_pct", measure.error_pct(model_hz, post.TARGET_HZ)
     yield "calibrated_error_pct", measure.error_pct(measured[cases[0].name], post.TARGET_HZ)
+    yield "code_step_pct", code_step_pct(parameters, code, corner)
     if not sample:
         at_corner = {case.code: case for case in cases if case.vdd == corner.vdd and case.temp == corner.temp}
         yield "model_error_pct", max(error(at_corner[judged]) for judged in CHECK_CODES)

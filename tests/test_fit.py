@@ -159,7 +159,7 @@ def test_fit_cases(vdd, vddd, temp, other):
     cases = trimsearch.fit_cases(corner(vdd, vddd, temp))
     nominal = sorted(case.code for case in cases if (case.vdd, case.temp) == (vdd, temp))
     assert nominal == [16, 64, 112, 176, 240]
-    assert sorted(case.code for case in cases if case.vdd == other) == [16, 176]
+    assert sorted(case.code for case in cases if case.vdd == other) == [16, 240]
     first, second = [t for t in trimsearch.TEMPS if t != temp]
     assert sorted(case.code for case in cases if case.temp == first) == [16, 240]
     assert [case.code for case in cases if case.temp == second] == [112]

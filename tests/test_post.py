@@ -220,7 +220,7 @@ def current_folder(folder, cases, **off):
     write_log(folder, {f"current_{case}": 27 for case in (*cases, "off")})
 
 
-RUNNING = {120: (2.0e6, -3.0e-6, -0.4e-6), 152: (2.42e6, -3.63e-6, -0.484e-6)}
+RUNNING = {144: (2.0e6, -3.0e-6, -0.4e-6), 176: (2.42e6, -3.63e-6, -0.484e-6)}
 
 
 def test_current_adds_both_rails_at_2p2_mhz(tmp_path):
@@ -229,17 +229,17 @@ def test_current_adds_both_rails_at_2p2_mhz(tmp_path):
     current_folder(tmp_path, RUNNING)
     found = dict(post.current(tmp_path, corner()))
     assert found["idd_ua"] == pytest.approx(3.74, rel=2e-3)
-    assert found["ivdd_120_ua"] == pytest.approx(3.0, rel=1e-3)
-    assert found["ivddd_152_ua"] == pytest.approx(0.484, rel=1e-3)
+    assert found["ivdd_144_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert found["ivddd_176_ua"] == pytest.approx(0.484, rel=1e-3)
 
 
 def test_current_in_the_other_order(tmp_path):
-    current_folder(tmp_path, {120: RUNNING[152], 152: RUNNING[120]})
+    current_folder(tmp_path, {144: RUNNING[176], 176: RUNNING[144]})
     assert dict(post.current(tmp_path, corner()))["idd_ua"] == pytest.approx(3.74, rel=2e-3)
 
 
 def test_current_without_a_bracket_gives_no_figure(tmp_path):
-    current_folder(tmp_path, {120: (1.8e6, -3.0e-6, -0.4e-6), 152: (2.0e6, -3.3e-6, -0.44e-6)})
+    current_folder(tmp_path, {144: (1.8e6, -3.0e-6, -0.4e-6), 176: (2.0e6, -3.3e-6, -0.44e-6)})
     found = dict(post.current(tmp_path, corner()))
     assert "idd_ua" not in found
     assert found["ivdd_off_ua"] == pytest.approx(0.05, rel=1e-3)
@@ -390,6 +390,12 @@ def test_refstart_with_an_off_running_state_fails(tmp_path):
     write_refstart(tmp_path, running=1e-9)
     with pytest.raises(measure.MeasureError):
         dict(post.refstart(tmp_path, corner()))
+
+
+def test_refstart_reads_the_quarter_copy_at_ss_cold(tmp_path):
+    # IRAIL carries 0.09 uA at ss_cold, a quarter of a reference branch
+    write_refstart(tmp_path, running=0.09e-6)
+    assert dict(post.refstart(tmp_path, corner()))["running_ua"] == pytest.approx(0.09)
 
 
 # RUN LOG AND ENVIRONMENT

@@ -118,7 +118,7 @@ def test_pull_at_the_code_ends_is_relative_to_2p3_v(monkeypatch, tmp_path, facto
 def test_a_mismatch_sample_prints_no_model_error(monkeypatch, tmp_path):
     transistors_on_a_known_law(monkeypatch)
     figures = dict(trimsearch.run(tmp_path, dict(TT_ENVIRON, SIGNOFF_SEED="10001")))
-    assert set(figures) == {"trim_found", "search_error_pct", "calibrated_error_pct", "analysis_s"}
+    assert set(figures) == {"trim_found", "search_error_pct", "calibrated_error_pct", "code_step_pct", "analysis_s"}
 
 
 def test_decks_of_one_run_share_the_circuit(tmp_path):
@@ -167,3 +167,29 @@ def test_start_delay_fails_on_a_missing_case(tmp_path):
     case = trimsearch.Case(80, 2.3, 27)
     with pytest.raises(measure.MeasureError):
         trimsearch.start_delay(tmp_path, [case], {case.name: 2e6})
+
+
+# CODE STEP
+
+def test_code_step_of_a_geometric_law(monkeypatch):
+    monkeypatch.setattr(fit, "frequency", lambda parameters, code, vdd, temp: 1e6 * 1.006 ** code)
+    assert trimsearch.code_step_pct({}, 150, TT) == pytest.approx(0.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("steps, larger", [((0.4, 0.7), 0.7), ((0.7, 0.4), 0.7)])
+def test_code_step_takes_the_larger_neighbour(monkeypatch, steps, larger):
+    below, above = steps
+    law = {149: 1e6 / (1 + below / 100), 150: 1e6, 151: 1e6 * (1 + above / 100)}
+    monkeypatch.setattr(fit, "frequency", lambda parameters, code, vdd, temp: law[code])
+    assert trimsearch.code_step_pct({}, 150, TT) == pytest.approx(larger, abs=0.01)
+
+
+def test_code_step_at_the_ends_of_the_range(monkeypatch):
+    monkeypatch.setattr(fit, "frequency", lambda parameters, code, vdd, temp: 1e6 * (1 + 0.005 * code))
+    assert trimsearch.code_step_pct({}, 0, TT) == pytest.approx(0.5)
+    assert trimsearch.code_step_pct({}, 255, TT) == pytest.approx(0.5 / 2.275, rel=1e-6)
+
+
+def test_code_step_of_an_incomplete_fit_fails():
+    with pytest.raises(KeyError):
+        trimsearch.code_step_pct({"F_REF": 2e6}, 150, TT)
