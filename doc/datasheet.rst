@@ -4,7 +4,7 @@ siltagclock datasheet
 siltagclock is a calibrated 2.2 MHz system clock for a passive UHF RFID tag on IHP SG13G2. A
 beta-multiplier reference, whose resistor is an rsil section in series with an rppd string of
 eight binary-weighted segments, starves a five-stage ring. The ring runs from its own NMOS
-source-follower rail near 0.88 V, so the trimmed frequency holds while the harvested supply VDD
+source-follower rail near 0.95 V, so the trimmed frequency holds while the harvested supply VDD
 moves. A level restorer brings the clock to the logic rail VDDD. The logic block ``tagclock_cal``
 finds the trim code once per session by counting CLK periods during eight 116 us CAL pulses of
 the reader, with an 8-bit successive-approximation search.

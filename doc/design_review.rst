@@ -5,7 +5,8 @@ The architecture was reviewed once before any design work, by reading the specif
 plan and working concrete cases through them. Nothing was simulated in that review. A second
 reading of the plan added the cases R1 to R3, a review of the first circuit (its netlists,
 benches and measurement code, read beside the waveforms of a sign-off run) added R4 to R12, and a
-review of the drawn core, the trim search and the model added R13 to R20. Each finding is kept
+review of the drawn core, the trim search and the model added R13 to R20, and a review of the
+redesign for headroom at the top of the code range added R21 to R27. Each finding is kept
 below with the run or test that covers it. Rows, benches and figures are those of
 ``signoff/siltagclock.toml`` and ``signoff/core.toml``.
 
@@ -210,26 +211,25 @@ below with the run or test that covers it. Rows, benches and figures are those o
        0.15 V of V_DS and XMPC 0.37 V, short of the 100 mV saturation margin of the architecture,
        which was never measured or listed.
      - XMNS2 runs at a sixteenth of the XMN1 density, XMNP copies XMNS2, and XMPB runs at XMPC's
-       density over the lv diode XMPD, so XMP2's V_SD is XMPD's V_SG at every code ("Cascode bias
-       collapsed at high codes" in doc/failures.rst). Every device of the reference keeps at least
-       117 mV at TRIM 0, 128 and 255, VDD 2.1 and 2.5 V and every corner, except XMPA, the
-       uncascoded IRAIL output, at TRIM 255 and 2.1 V, where the rail's gate stack leaves it less
-       than V_dsat + 0.1 V (three attempts in doc/failures.rst). The budget stays open.
+       density over the diode XMPD, so XMP2's V_SD is XMPD's V_SG at every code ("Cascode bias
+       collapsed at high codes" in doc/failures.rst). XMPD is now an hv diode and XMPB has a well
+       of its own (R22). XMPA, the IRAIL output, left saturation at TRIM 255 and 2.1 V until the
+       redesign of R21, after which every device keeps at least 100 mV.
      - The margins bench (``siltagclock/margins.py``, extracted core, each corner), run by ``make
-       test`` and judged against the budget and ``signoff/pending`` (row ``cascode_margin``);
-       ``tests/test_margins.py``.
+       test`` and judged against the budget and ``signoff/pending``; ``tests/test_margins.py``.
    * - R14
      - blocks model_agreement
      - One power law of R cannot follow a beta multiplier whose inversion level moves about
        tenfold over the code range, so a law fitted from TRIM 16 to 240 undershoots TRIM 255.
      - The model follows the pair's law, i I_SPEC R = v(i) - v(i/K) with K = 2, and the ring's
        law on the resulting current, fitted on TRIM 16, 64, 112, 176 and 240 (README). It meets
-       TRIM 0, 128 and 255 within 0.18 % at tt and ff_hot. At ss_cold it misses TRIM 255 by
-       2.27 %, because XMPA (R13) leaves saturation above TRIM 208 at 2.1 V, and no law of the
-       reference follows that ("Model at ss_cold" in doc/failures.rst).
+       TRIM 0, 128 and 255 within 0.18 % at tt and ff_hot. At ss_cold it missed TRIM 255 by
+       2.27 % while XMPA (R13) left saturation above TRIM 208 at 2.1 V, which no law of the
+       reference follows ("Model at ss_cold" in doc/failures.rst). After the redesign of R21 the
+       row is met at every corner.
      - ``tests/test_fit.py``: on a synthetic curve of the law a single power law misses TRIM 255 by
        more than 0.5 %, and the fit recovers the parameters and meets the curve within 0.05 %. Row
-       model_agreement, which stands in ``signoff/pending`` at ss_cold.
+       model_agreement.
    * - R15
      - claims
      - The note on the model at ss_cold mixes runs of other windows, supplies and temperatures.
@@ -244,8 +244,9 @@ below with the run or test that covers it. Rows, benches and figures are those o
        temperature that the corner is not at, printed as
        ``model_error_vdd_pct`` and ``model_error_temp_pct`` with one figure per case. The first run
        showed the supply terms fitted on TRIM 240 missing the code found by 4.9 % at 2.5 V at
-       ss_cold, so they are now fitted on TRIM 16 and 176, below the codes where XMPA leaves
-       saturation. With TRIM 0 and 255 at 2.3 V where the corner is not there, the same cases give
+       ss_cold, so they were fitted on TRIM 16 and 176, below the codes where XMPA left
+       saturation. With XMPA in saturation at every code (R21) they are fitted on TRIM 16 and 240
+       again. With TRIM 0 and 255 at 2.3 V where the corner is not there, the same cases give
        the supply pull at TRIM 0 and 255 (``pull_0_pct``, ``pull_255_pct``).
      - Printed figures of the trim search in every clean-clone run (README);
        ``tests/test_trimsearch.py`` checks the worst of each term in both orders.
@@ -298,3 +299,70 @@ below with the run or test that covers it. Rows, benches and figures are those o
      - ``tests/test_reduce.py``: a capacitor between a signal net and VDD stays on VDD, one
        between two signal nets stays between them, and a body's capacitance lands on its ends.
        Every bench simulates the reduced netlist.
+   * - R21
+     - blocks model_agreement; budget
+     - The string kept 255 steps of 539 ohm below an rsil section of 37 % of R(128), so
+       R(0)/R(255) was 4.3, TRIM 255 ran on about five times the TRIM 128 current, the rail's
+       gate stack climbed 0.25 V and XMPA kept -106 mV at TRIM 255, 2.1 V, ss_cold. The model
+       missed TRIM 255 by 2.27 % and TRIM 255 pulled 14.6 % over VDD.
+     - Three levers together. The string has units of 1.77 kohm and an unswitched base of six
+       units in its array, with 29 rsil units, so R(128)/R(255) is 2.05 and R(0)/R(255) 3.11.
+       IRAIL comes from a branch of its own (R24). The follower sits in an isolated p-well on RAIL,
+       which gives its gate 0.25 V of room, because a stack of two weak-inversion diodes could
+       not keep the rail's level with the follower on the substrate, and with the follower
+       isolated it took the rail's TC to about -1 mV/K ("Weak-inversion rail stack" in
+       doc/failures.rst). The stack's lower diode therefore stays near its zero-TC point. In
+       scratch runs on the extracted core of commit 09cdc2e every device keeps at least 133 mV
+       (XMPA 208 mV at ss_cold), the model meets TRIM 0, 128 and 255 within 0.23 % at every
+       corner, and TRIM 255 pulls 0.11 to 0.13 %.
+     - Margins bench at every corner; rows model_agreement, trim_low and trim_high; ``pull_255_pct``
+       of the trim search.
+   * - R22
+     - breaks the device rule
+     - XMPD, the diode under the PMOS cascode bias, was an sg13_lv_pmos.
+     - XMPD is an 8/2 um hv diode. XMPB has a well of its own on its source, because on VDD its
+       body effect left XMNP out of saturation at TRIM 255, ss_cold, 2.1 V.
+     - ``tests/test_device_types.py`` reads the reference's and the rail's subcircuits and fails
+       on any lv device (it is shown an lv device, which it must find); the margins bench.
+   * - R23
+     - budget
+     - The ring's trip margin at ss_cold was 0.139 V against 0.2 V, and the IRAIL headroom held
+       the rail down.
+     - With the isolated follower the gate has room, and XMB at 1/2.5 um raises the rail at
+       ss_cold to 0.98 V at TRIM 0 and 1.03 V at TRIM 128. It costs drift: at tt the drift bench
+       went from 1.35 to 2.30 % on the schematic (doc/failures.rst).
+     - ``scripts/char_ring.py --corner ss_cold --trip-only --codes 0 128`` (schematic): 0.208 and
+       0.209 V, against 0.099 and 0.131 V before. The budget is met and its pending row is gone.
+   * - R24
+     - claim
+     - A resized copy on the reference's gate line shares the mirror's V_SG, so it cannot run
+       IRAIL's output at a low density.
+     - XMNA copies XMN1 at a quarter of its width into its own hv diode XMPAD, which XMPA mirrors
+       at gm/ID 21 at tt, TRIM 128 (IRAIL 0.11 uA). XMNA's gate is the reference's NMOS gate
+       line, so the branch starts and stops with the reference.
+     - Margins bench (XMNA, XMPAD and XMPA are judged); row reference_startup, whose bench reads
+       the reference through this branch.
+   * - R25
+     - blocks supply_pull if built short
+     - With XMPA and the stack near weak inversion, 15 mV/V of DIBL on XMPA would move the rail by
+       12 mV over the VDD range.
+     - XMPA and XMPAD are 20/5 um and XMNA is 1.25/20 um. A DC sweep of V_DS from 0.3 to 0.7 V
+       (scratch, 50 nA/um) gives 0.5 to 0.7 mV/V for the hv PMOS at L 5 um and 1.2 mV/V for the hv
+       NMOS at L 20 um, at tt and ss_cold.
+     - Row supply_pull at every corner; ``pull_0_pct`` and ``pull_255_pct`` of the trim search.
+   * - R26
+     - claim
+     - A weak-inversion stack can move the rail's TC by several times what the rsil share can
+       balance.
+     - Measured first, at fixed IRAIL: two weak-inversion diodes gave -0.9 to -1.1 mV/K against
+       -0.39 mV/K for the old stack (scratch scans, doc/failures.rst), so the lower diode stays at
+       gm/ID 17. ``scripts/char_ring.py`` gives -0.377 mV/K for the chosen stack at tt, and the
+       rsil share went from 37.7 to 36.8 % (29 units) to balance the shorter string units.
+     - Row drift at every corner; ``doc/temperature.rst``.
+   * - R27
+     - blocks the check's faults
+     - The circuit fault that moves a figure of the model was left out of CI for time.
+     - The entry ``fault_circuit_model`` (TRIM bits 6 and 7 crossed, judged on calibrated_error)
+       is back in ``signoff/siltagclock.toml``, listed first so that its trim searches take the
+       first free cores.
+     - The clean-clone CI run in the README.

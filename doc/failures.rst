@@ -263,6 +263,11 @@ Benches on the extracted core
   0.050 % (1296 s), the logic high at VDDD 0.049 % (1325 s), all at TRIM 144, and EN at 2.1 us,
   the deck that had stopped at 883.14 us, 0.593 % at TRIM 145 (1228 s), one code above
   the others (one code moves f by 0.64 % there: 2.1989 MHz at TRIM 144, 2.2130 MHz at 145).
+  On the core of commit 09cdc2e (the string with its base, the IRAIL branch, the isolated
+  follower) ``make loop-timing`` ran all four decks through at tt, four side by side: RSTN at
+  21 us, the first CAL edge at 43 us, the logic high at VDDD and EN at 2.1 us each ended at
+  TRIM 154 with 0.399 % error, the first trim step settling in 5.96 to 6.32 us, in 1481 to
+  1514 s of analysis.
 * **Benches slower on the extracted core.** The loop bench took 1625 s of analysis at ff_hot and
   1771 s at ss_cold on the extracted core (eight runs side by side), against about 1400 s on the
   schematic. Device evaluation is 76 % of the time (``rusage all`` of a 30 us oscillator run at

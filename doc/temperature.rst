@@ -9,6 +9,10 @@ below is schematic, at tt (2.3 V, 1.2 V) unless it names another corner.
 Measurements
 ------------
 
+The figures below are from the circuit as it stands, with the follower in its isolated well and
+IRAIL at a quarter of a reference branch (``scripts/char_ref.py`` and ``scripts/char_ring.py`` at
+commit 09cdc2e).
+
 .. list-table::
    :header-rows: 1
 
@@ -16,40 +20,42 @@ Measurements
      - Value
      - Run
    * - TC(I0), reference with a zero-TC resistor
-     - +2516 ppm/K
+     - +2463 ppm/K
      - ``scripts/char_ref.py``
    * - Current exponent k (I as R^-k)
-     - 1.62
+     - 1.61
      - ``scripts/char_ref.py``
-   * - Ring at fixed rail (0.883 V) and fixed IRING (0.5 uA)
-     - -1012 ppm/K (14.6 % over -40 to 105 C)
+   * - Ring at fixed rail (0.966 V) and fixed IRING (0.5 uA)
+     - -1007 ppm/K (14.6 % over -40 to 105 C)
      - ``scripts/char_ring.py``
-   * - Ring on its own rail, fixed IRING and IRAIL
-     - -331 ppm/K (4.8 %)
+   * - Ring on its own rail, fixed IRING and IRAIL (0.125 uA)
+     - -462 ppm/K (6.7 %)
      - ``scripts/char_ring.py``
-   * - Rail voltage and TC
-     - 0.883 V, -0.43 mV/K
+   * - Rail voltage and TC at fixed IRAIL
+     - 0.966 V, -0.377 mV/K
      - ``scripts/char_ring.py``
    * - d ln f / d V_rail
-     - -1.65 per V
+     - -1.51 per V
      - ``scripts/char_ring.py``
    * - d ln f / d ln IRING, d ln f / d ln IRAIL
-     - +1.02, -0.26
+     - +1.01, -0.19
      - ``scripts/char_ring.py``
 
 The lv thresholds fall with temperature, so the ring alone speeds up less than its current and the
-ring at fixed current slows down as it heats (-1012 ppm/K). The one-V_GS hv rail falls by
-0.43 mV/K, and because a lower rail shortens the swing, the rail takes back two thirds of that
-(-331 ppm/K on its own rail). We found no hv stack with a positive TC at this rail level, so the
-rail keeps its plain two-diode make-up and the resistor does the rest.
+ring at fixed current slows down as it heats (-1007 ppm/K). The rail falls by 0.377 mV/K, and
+because a lower rail shortens the swing, it takes back more than half of that (-462 ppm/K on its
+own rail). We found no hv stack with a positive TC at this rail level. A stack of two
+weak-inversion diodes, which moves less with the code, runs at -0.9 to -1.1 mV/K, more than the
+rsil share can balance, so the stack's lower diode sits near its zero-TC point and the resistor
+does the rest (``doc/failures.rst``, "Weak-inversion rail stack").
 
-IRING and IRAIL both follow the reference, so f goes as I^0.76 rather than I^1.02 at a fixed code.
+IRING and IRAIL both follow the reference, so f goes as I^0.82 rather than I^1.01 at a fixed code.
 The first-order drift at a fixed code is then
 
-    D = 0.76 (TC(I0) - k TC(R)) - 331 ppm/K
+    D = 0.82 (TC(I0) - k TC(R)) - 462 ppm/K
 
-and D = 0 needs TC(R) = 1300 ppm/K. With rsil at +3100 ppm/K and rppd at +170 ppm/K, that is an
-rsil share of 38 % of R at TRIM 128.
+and D = 0 needs TC(R) = 1180 ppm/K. With rsil at +3100 ppm/K and rppd at +170 ppm/K, that is an
+rsil share of 34 % of R at TRIM 128.
 
 Choice and result
 -----------------
@@ -57,14 +63,17 @@ Choice and result
 * The first cut had 47 rsil units (58 % of R at TRIM 128, TC(R) +1869 ppm/K). ``signoff sim``
   of the drift bench at tt gave 6.17 % (2.052 MHz at -40 C to 1.838 MHz at 105 C).
 * We cut the rsil section to 31 units of 1.36 kohm (38 %) and kept R(128) near 111 kohm, so the
-  rppd LSB grew from 357 to 539 ohm (units of 2.16 kohm). ``scripts/char_ref.py`` then gives
-  TC(R) +1278 ppm/K and a reference TC of +422 ppm/K at TRIM 128.
-* The drift bench at tt now gives 0.32 % (1.909 to 1.916 MHz over -40 to 105 C).
-
-R(0)/R(255) grew from 2.34 to 4.03, because TRIM 255 leaves only the rsil section. The trim range
-is therefore wider than planned, and the code step is larger. At the code where ss_cold is expected
-to calibrate (near 170), one LSB is about 0.75 % in f, within the 0.8 % that the search allows.
-The curvature and the corner spread of the drift are still to be measured at ss_cold and ff_hot.
+  rppd LSB grew from 357 to 539 ohm. The drift bench at tt then gave 0.32 %. TRIM 255 left only
+  the rsil section, so R(0)/R(255) grew to 4.03, and the top of the code range ran out of
+  headroom (``doc/failures.rst``, "IRAIL mirror out of saturation").
+* The string now has units of 1.77 kohm (LSB 441 ohm) and a base of six units that no switch
+  bypasses, and the rsil section has 29 units. ``scripts/char_ref.py`` gives R(128) = 107.4 kohm,
+  R(0)/R(255) = 3.11, an rsil share of 36.8 %, TC(R) +1244 ppm/K and a reference TC of
+  +427 ppm/K at TRIM 128. The share sits above the first-order figure because the drift falls
+  with temperature at ff_hot.
+* The drift bench on the extracted core gives 2.03 % at tt (1.934 MHz at -40 C to 1.896 MHz at
+  27 and 105 C), 1.37 % at ss_cold and 2.50 % at ff_hot (``signoff sim``, scratch folder, commit
+  09cdc2e).
 
 Ring NMOS leakage at 105 C
 --------------------------

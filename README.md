@@ -11,7 +11,7 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
                  │                  │                  │
            ┌─────┴─────┐ IRAIL ┌────┴─────┐  RAIL ┌────┴─────┐ OUTP/OUTN ┌──────────┐
    EN ────►│ ref       ├──────►│ rail     ├──────►│ ring     ├──────────►│ restorer ├──► CLK
-           │ hv beta   │       │ hv       │ 0.88 V│ lv, five │           │ lv, on   │
+           │ hv beta   │       │ hv       │ 0.95 V│ lv, five │           │ lv, on   │
            │ multiplier├──────────────────────────►  stages  │           │ VDDD     │
            └─────┬─────┘ IRING └──────────┘       └──────────┘           └────┬─────┘
               RT │                                                           │
@@ -94,7 +94,7 @@ yet is listed in `signoff/pending`, which CI prints.
 |---|---|---|---|
 | ref | `cells/ref.spice` | hv NMOS and PMOS, rsil | VDD VSS EN RT IRING IRAIL |
 | rstring | `cells/rstring.spice` | rppd units, lv NMOS switches | RT TRIM7..TRIM0 VSS |
-| rail | `cells/rail.spice` | hv NMOS, cap_cmim | VDD VSS IRAIL RAIL |
+| rail | `cells/rail.spice` | hv NMOS (the follower in an isolated p-well), cap_cmim | VDD VSS IRAIL RAIL |
 | ring | `cells/ring.spice` | lv NMOS and PMOS, cap_cmim | RAIL VSS IRING OUTP OUTN |
 | restorer | `cells/restorer.spice` | lv NMOS and PMOS, cap_cmim | VDDD VSS EN INP INN CLK |
 | core | `cells/core.spice` | ref, rstring, ring | VDD VSS EN TRIM7..TRIM0 IRAIL RAIL OUTP OUTN |
@@ -115,7 +115,7 @@ f = F_REF x / (1 + RAIL (sqrt(x / mu) - 1)) with x the current over its value at
 the mobility, times a VDD term and first- and second-order temperature terms, after a start-up
 delay. The trim search (`siltagclock/trimsearch.py`) fits it (`siltagclock/fit.py`) at each
 corner to ten runs of the extracted core: TRIM 16, 64, 112, 176 and 240 at the corner, TRIM 16 and
-176 at the other end of VDD, TRIM 16 and 240 at the first other temperature, and TRIM 112 at the
+240 at the other end of VDD, TRIM 16 and 240 at the first other temperature, and TRIM 112 at the
 last. A
 mismatch sample runs the five codes at its corner alone, and its supply and temperature terms stay
 at zero. The fit never uses TRIM 0, 128 or 255. The search then runs `tagclock_cal` on the model in
@@ -124,8 +124,9 @@ the code found. At a corner it also simulates TRIM 0, 128 and 255 over the same 
 (`model_error_pct`), and TRIM 0, 255 and the code found at each end of VDD and temperature that
 the corner is not at (`model_error_vdd_pct`, `model_error_temp_pct`). With TRIM 0 and 255 at
 2.3 V where the corner is not there, the same cases give the supply pull at both ends of the code
-range (`pull_0_pct`, `pull_255_pct`). A mismatch sample's model is
-judged by no row, so a sample simulates the code found alone. The logic has a self-checking bench around the model
+range (`pull_0_pct`, `pull_255_pct`). Every run prints the model's larger frequency step from
+the code found to either neighbour (`code_step_pct`). A mismatch sample's model is judged by no
+row, so a sample simulates the code found alone. The logic has a self-checking bench around the model
 (`benches/logic_tb.sv`), a reset test (`benches/reset_tb.sv`) and the stock OpenROAD flow
 (`scripts/flow.py` with `flow/`).
 
