@@ -64,10 +64,11 @@ loop-timing: setup cosim layout
 # ngspice run waits for a core: the three loop runs, listed first, hold three of the other seven.
 # The reference's saturation margins follow on that core. No row of the specification reads them,
 # so signoff sim runs their bench at each corner and siltagclock.margins judges the 100 mV budget.
+# The measurement tests run on that core too, and are judged at the end with the rest.
 MARGINS := $(BUILD)/margins
 
 test: setup cosim layout
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests > $(BUILD)/pytest.log 2>&1 & tests=$$!; \
 	rm -rf $(MARGINS); ( signoff run -j 1 $(CORE) > $(BUILD)/core.signoff.log 2>&1; core_status=$$?; \
 	  signoff sim -j 1 --out $(MARGINS) $(CONFIG) margins --corner tt,ss_cold,ff_hot > $(BUILD)/margins.log 2>&1 \
 	    && $(PYTHON) -m siltagclock.margins judge $(MARGINS) >> $(BUILD)/margins.log 2>&1; \
@@ -76,7 +77,8 @@ test: setup cosim layout
 	wait $$core; core_status=$$?; cat $(BUILD)/core.signoff.log; \
 	echo "--- reference margins"; cat $(BUILD)/margins.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	[ $$status -eq 0 ] && [ $$core_status -eq 0 ]
+	wait $$tests; tests_status=$$?; echo "--- measurement tests"; cat $(BUILD)/pytest.log; \
+	[ $$status -eq 0 ] && [ $$core_status -eq 0 ] && [ $$tests_status -eq 0 ]
 
 # CROSSINGS AND MISMATCH, OUTSIDE CI
 crossings: setup cosim layout

@@ -426,6 +426,20 @@ folders, unless they say otherwise.
   so runs of one commit spread by about a minute. To keep that minute, the kit buffer on EN, idle
   after its one edge, is gone from the fixture as well, and the trim search runs only TRIM 0 and 255
   (not the code found) at 2.3 V at ss_cold and ff_hot, where those cases serve the pull alone.
+* **Sign-off at 47 minutes with the model fault.** The clean-clone run of ed426c9, the first with
+  ``fault_circuit_model`` back in the configuration, took 47 min 20 s: 1650 s for the
+  specification check, bound by the loop bench (1420 to 1630 s of wall time, three side by
+  side), and 1140 s for the faults. signoff starts the faults once the check has ended and gives
+  each fault a third of its seven cores, so the model fault's trim searches at tt and ss_cold ran
+  together (about 600 s each) and ff_hot after them. The fault was seen, with a calibrated error of
+  27 to 29 %, but at tt and ss_cold the bench then stopped with a math domain error: fitted to the
+  scrambled code law, the supply terms put the pair law out of its domain at a check case at the
+  other end of VDD, and a bench that stops counts as no catch. The trim search now names that
+  case when the model has no frequency there (``tests/test_trimsearch.py``), and the fault is
+  judged on calibrated_error_mismatch, whose five tt samples fit and check at the corner alone: a
+  scratch run of that row on the patched copy (``signoff run ... --only =spec
+  --items=calibrated_error_mismatch -j 2``, the fault's own command) read 27.1 to 27.7 % in all
+  five samples in 373 s. The measurement tests now run beside the sign-off as well.
 * **Model at ss_cold (fixed by the headroom redesign).** The trim search's check deck at ss_cold runs TRIM 0, 128,
   255 and the code found at 2.1 V and -40 C, each from EN to 22 us and measured over 14 to 22 us
   (clean-clone run of 3967271, extracted core). The transistors give 0.8787, 1.6952 and

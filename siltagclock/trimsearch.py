@@ -215,7 +215,11 @@ def run(folder, environ):
     seconds += spent
 
     def error(case):
-        return measure.error_pct(fit.frequency(parameters, case.code, case.vdd, case.temp), measured[case.name])
+        try:
+            model = fit.frequency(parameters, case.code, case.vdd, case.temp)
+        except (ValueError, ZeroDivisionError, OverflowError):
+            raise measure.MeasureError(f"the fitted model has no frequency at {case.name}") from None
+        return measure.error_pct(model, measured[case.name])
 
     yield "trim_found", code
     yield "search_error_pct", measure.error_pct(model_hz, post.TARGET_HZ)

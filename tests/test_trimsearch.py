@@ -89,6 +89,19 @@ def transistors_on_a_known_law(monkeypatch, off=None):
     monkeypatch.setattr(trimsearch, "search", lambda folder, found, corner: (150, 2.2e6))
 
 
+def test_a_model_with_no_frequency_at_a_check_case_fails(monkeypatch, tmp_path):
+    transistors_on_a_known_law(monkeypatch)
+    fitted = fit.fit
+
+    def broken(points, vdd, temp):
+        # a pair offset per volt so large that the pair law has no solution at 2.1 V
+        return dict(fitted(points, vdd, temp), VDD_PAIR=0.5)
+
+    monkeypatch.setattr(fit, "fit", broken)
+    with pytest.raises(measure.MeasureError, match="no frequency at case_"):
+        dict(trimsearch.run(tmp_path, TT_ENVIRON))
+
+
 @pytest.mark.parametrize("worse", ["case_255_2p1_27", "case_0_2p3_m40"])
 def test_model_errors_take_the_worst_of_each_term(monkeypatch, tmp_path, worse):
     other = "case_0_2p3_m40" if worse == "case_255_2p1_27" else "case_255_2p1_27"
