@@ -131,7 +131,7 @@ high when RSTN or EN releases the search is not measured.
 Electrical characteristics
 --------------------------
 
-All figures in this table come from the CI run of commit fc0879e (``bash .ci/run`` on a clean
+All figures in this table come from the CI run of commit 7cd1f2d (``bash .ci/run`` on a clean
 clone) unless a row names another run. The columns are the three corners (tt 2.3 V, 1.2 V, 27 C;
 ss_cold 2.1 V, 1.08 V, -40 C, wcs passives; ff_hot 2.5 V, 1.32 V, 105 C, bcs passives). Transistor
 figures are extracted (core, with its coupling capacitors) with the rail and restorer schematic.
@@ -147,87 +147,93 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
      - Source
    * - f at TRIM 128
      - 27 C, corner supplies (drift bench)
-     - 1.990 MHz
-     - 1.704 MHz
-     - 2.342 MHz
+     - 1.896 MHz
+     - 1.587 MHz
+     - 2.293 MHz
      - extracted
    * - f at TRIM 0, highest over -40, 27, 105 C
      - corner process and supplies (trim bench)
-     - 1.162 MHz
-     - 1.016 MHz
-     - 1.341 MHz
+     - 1.130 MHz
+     - 0.965 MHz
+     - 1.339 MHz
      - extracted
    * - f at TRIM 255, lowest over -40, 27, 105 C
      - corner process and supplies (trim bench)
-     - 5.211 MHz
-     - 4.516 MHz
-     - 6.188 MHz
+     - 4.489 MHz
+     - 3.718 MHz
+     - 5.470 MHz
      - extracted
    * - f at TRIM 0 and 255 under mismatch
      - ten fixed-seed samples at tt
-     - f(0) at most 1.245 MHz, f(255) at least 5.049 MHz
+     - f(0) at most 1.213 MHz, f(255) at least 4.205 MHz
      -
      -
      - extracted
    * - Calibrated error from 2.2 MHz
      - TRIM found by the search on the model, transistors (trimsearch)
-     - 0.43 % (TRIM 145)
-     - 0.003 % (TRIM 164)
-     - 0.05 % (TRIM 120)
+     - 0.22 % (TRIM 153)
+     - 0.02 % (TRIM 174)
+     - 0.32 % (TRIM 123)
      - extracted
    * - Calibrated error under mismatch
      - five samples at tt (trimsearch)
-     - 0.14 to 0.36 %
+     - 0.05 to 0.50 %
      -
      -
      - extracted
    * - Search error from 2.2 MHz
      - model with logic, at the code found (trimsearch)
-     - 0.47 %
-     - 0.004 %
-     - 0.04 %
+     - 0.19 %
+     - 0.03 %
+     - 0.31 %
+     - model
+   * - Code step at the code found
+     - larger step to either neighbour (trimsearch); budget 0.8 %
+     - 0.62 %
+     - 0.76 %
+     - 0.50 %
      - model
    * - Model error at TRIM 0, 128, 255
      - largest, against transistors at the corner (trimsearch); limit 0.5 %
-     - 0.16 %
-     - 2.27 % (signoff/pending)
-     - 0.19 %
+     - 0.23 %
+     - 0.20 %
+     - 0.12 %
      - model
    * - Model error over supply
      - TRIM 0, 255 and the code found at the VDD points the corner is not at (trimsearch)
-     - 4.67 % (TRIM 255, 2.1 V)
-     - 14.0 % (TRIM 255, 2.5 V; 0.24 % at the code found)
-     - 0.28 %
+     - 0.22 % (TRIM 255, 2.5 V)
+     - 0.22 % (TRIM 255, 2.3 V)
+     - 0.13 %
      - model
    * - Model error over temperature
      - TRIM 0, 255 and the code found at the temperature ends the corner is not at (trimsearch)
-     - 1.77 % (TRIM 255, 105 C)
-     - 0.25 %
-     - 0.47 %
+     - 1.37 % (TRIM 255, 105 C; 0.19 % at the code found)
+     - 1.24 % (TRIM 255, 105 C; 0.29 % at the code found)
+     - 0.19 %
      - model
    * - Error after calibration, whole loop
      - transistors with the logic in ngspice (loop bench)
-     - 0.20 % (TRIM 144)
-     - 0.01 % (TRIM 164)
-     - 0.04 % (TRIM 120)
+     - 0.40 % (TRIM 154)
+     - 0.02 % (TRIM 174)
+     - 0.32 % (TRIM 123)
      - extracted
    * - First trim step settling to 0.1 %
      - TRIM 128 to 192 (loop bench); budget 5 us
-     - 6.25 us
-     - 6.20 us
-     - 8.95 us
+     - 5.97 us
+     - 6.32 us
+     - 8.49 us
      - extracted
    * - Supply pull at TRIM 128
      - VDD 2.1 to 2.5 V, VDDD 1.08 to 1.32 V (pull bench)
-     - 0.32 %
-     - 0.41 %
-     - 0.26 %
+     - 0.35 %
+     - 0.45 %
+     - 0.29 %
      - extracted
    * - Supply pull at TRIM 0 and 255
      - VDD 2.1 to 2.5 V at the corner's VDDD (trimsearch)
-     - 0.09 %, 5.16 %
-     - 0.08 %, 14.6 %
-     - 0.10 %, 0.55 %
+     - 0.09 %, 0.11 %
+     - 0.08 %, 0.13 %
+     - 0.11 %, 0.11 %
      - extracted
    * - Supply pull, plain ring on VDDD
      - same bench (pull_plain)
@@ -237,51 +243,51 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
      - schematic
    * - Drift at TRIM 128
      - -40 to 105 C, relative to 27 C (drift bench)
-     - 0.62 %
-     - 1.03 %
-     - 2.00 %
+     - 2.03 %
+     - 1.37 %
+     - 2.50 %
      - extracted
    * - Start-up error
      - from 40 us after a 10 us VDD ramp (start-up bench)
-     - 0.031 %
-     - 0.020 %
-     - 0.044 %
+     - 0.036 %
+     - 0.022 %
+     - 0.041 %
      - extracted
    * - Reference start-up to 5 %
      - worst of six cases: 10 us and 1 ms ramps, EN rising, an EN cycle, two brown-outs judged from VDD's return (refstart, core configuration)
-     - 4.03 us
-     - 4.07 us
-     - 4.13 us
+     - 4.23 us
+     - 4.29 us
+     - 4.36 us
      - extracted
    * - Supply current, VDD and VDDD
-     - at 2.2 MHz from TRIM 120 and 152 (current bench); VDDD 0.59 and 0.64 uA of it
-     - 4.09 uA
+     - at 2.2 MHz from TRIM 144 and 176 (current bench); VDDD 0.58 and 0.65 uA of it
+     - 4.13 uA
      -
      -
      - extracted
    * - Supply current with EN low, VDD and VDDD
-     - TRIM 128, 150 to 190 us after EN falls (current bench; ss_cold and ff_hot by signoff sim on commit 3967271)
-     - 0.31 nA, 0.45 nA
-     - 0.24 nA, 0.01 nA
-     - 39 nA, 21 nA
+     - TRIM 128, 150 to 190 us after EN falls (current bench; ss_cold and ff_hot by signoff sim on commit 7cd1f2d)
+     - 0.58 nA, 0.48 nA
+     - 0.36 nA, 0.01 nA
+     - 16 nA, 28 nA
      - extracted
    * - Reference saturation margin, V_DS - V_dsat
      - worst device at TRIM 0, 128, 255 and VDD 2.1, 2.5 V (margins bench); budget 100 mV
-     - -70 mV (XMPA, TRIM 255, 2.1 V)
-     - -106 mV (XMPA)
-     - +0.4 mV (XMPA)
+     - 286 mV (XMP2, TRIM 0)
+     - 208 mV (XMPA, TRIM 255, 2.1 V)
+     - 133 mV (XMN2, TRIM 255)
      - extracted
-   * - Same, every device but XMPA
-     -
-     - 274 mV
-     - 129 mV
-     - 117 mV
-     - extracted
+   * - Ring trip margin
+     - at the rail and IRING of TRIM 0 and 128 (``scripts/char_ring.py --trip-only --codes 0 128``, commit 09cdc2e); budget 0.2 V
+     - 0.317 V, 0.319 V
+     - 0.208 V, 0.209 V
+     - 0.435 V, 0.442 V
+     - schematic
    * - CLK edges, 10 to 90 %
      - restorer output, rise and fall (trim bench)
-     - 1.22 ns, 1.66 ns
-     - 1.80 ns, 1.43 ns
-     - 1.53 ns, 2.68 ns
+     - 1.53 ns, 1.43 ns
+     - 1.74 ns, 1.41 ns
+     - 3.30 ns, 1.53 ns
      - extracted
    * - Period jitter
      - not estimated yet (signoff/pending)
@@ -293,8 +299,8 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
 The logic, ``tagclock_cal``, goes through the stock OpenROAD flow (``scripts/flow.py``, same CI
 run): 148 cells and 2482 um2 of cell area, no routing or antenna violation, and worst slacks with
 a 5 % derate of 4.50 ns for setup (slow corner) and 0.117 ns for hold (fast corner) at a 40 ns
-clock period. The fastest CLK in that run is 8.88 MHz (TRIM 255 at -40 C, ff_hot, trim bench,
-113 ns), so the period holds a margin of 2.8. Its self-checking bench reports no failure in
+clock period. The fastest CLK in that run is 7.36 MHz (TRIM 255 at -40 C, ff_hot, trim bench,
+136 ns), so the period holds a margin of 3.4. Its self-checking bench reports no failure in
 fourteen cases and its reset test no unknown output.
 
 Plots
@@ -319,11 +325,11 @@ Start-up after a 10 us VDD ramp, frequency over runs of four periods (start-up b
 
 .. image:: plots/startup.png
 
-Core layout (204 x 84 um, drawn by ``layout/core.py``).
+Core layout (208 x 77 um, drawn by ``layout/core.py``).
 
 .. image:: plots/core_layout.png
 
 The plots are drawn by ``scripts/plots.py`` from the run folders of a CI run
 (``python3 scripts/plots.py build/signoff/siltagclock/spec``). Those above come from the CI run of
-commit 0ab2d68 (the same circuit but for the fixture's drivers). The layout picture is drawn by ``layout/plot.py`` from the
-GDS that ``layout/core.py`` writes.
+commit 7cd1f2d. The layout picture is drawn by ``layout/plot.py`` from the GDS that
+``layout/core.py`` writes at that commit.

@@ -36,7 +36,9 @@ Reference
   to 1.5 V, because the mirror's leakage-level current through XMPW charges it during a slow ramp,
   so the injectors turned off before the loop could start. The same run with the mirror at
   L = 5 um started and reached 0.429 uA by the end of the ramp. The mirror went back to L = 5 um
-  and the settling budget stays open in ``signoff/pending`` with these three attempts.
+  and the settling budget stays open in ``signoff/pending`` with these three attempts. On the
+  redesigned core (string base, IRAIL branch, isolated follower) the loop bench reads 5.97, 6.32
+  and 8.49 us at tt, ss_cold and ff_hot (clean-clone run of 7cd1f2d); no attempt was made on it.
 * **Drift 6.2 %.** The first cut put 58 % rsil into R at TRIM 128, so TC(R) was +1869 ppm/K and
   the drift bench gave 6.17 % (2.052 to 1.838 MHz). The section was cut to 31 units (38 %), and
   the drift bench gives 0.32 %. The reasoning is in ``doc/temperature.rst``.

@@ -26,59 +26,62 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
 ## Results
 
 Figures from `bash .ci/run` on a clean clone (`signoff run` of both configurations and the
-reference margins, commit fc0879e). The core (ref, rstring and ring) is simulated from its
+reference margins, commit 7cd1f2d). The core (ref, rstring and ring) is simulated from its
 extracted layout with its coupling capacitors kept; the rail and the restorer are schematic with
-estimated wire loads. `signoff/core.toml` ends SIGNOFF PASS and `signoff/siltagclock.toml` SIGNOFF
-OPEN: every failure stands in `signoff/pending`.
+estimated wire loads. `signoff/core.toml` and `signoff/siltagclock.toml` both end SIGNOFF PASS.
+`signoff/pending` holds two rows of the project's own: the jitter estimate (stretch, not built
+yet) and the trim-settling budget of the architecture.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, function: error after calibration (loop bench) | 1.5 % | 0.20 % (TRIM 144) | 0.01 % (TRIM 164) | 0.04 % (TRIM 120) |
-| calibrated_error: transistors at the code the model search found | 1.5 % | 0.43 % (TRIM 145) | 0.003 % (TRIM 164) | 0.05 % (TRIM 120) |
-| calibrated_error_mismatch: five samples at tt | 1.5 % | 0.14 to 0.36 % | | |
-| search: model with logic | 1 % | 0.47 % | 0.004 % | 0.04 % |
-| model_agreement: model against transistors at TRIM 0, 128, 255 | 0.5 % | 0.16 % | 2.27 % (pending) | 0.19 % |
-| trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.162 MHz | 1.016 MHz | 1.341 MHz |
-| trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 5.211 MHz | 4.516 MHz | 6.188 MHz |
-| supply_pull at TRIM 128 | 3 % | 0.32 % | 0.41 % | 0.26 % |
+| function_typical, function: error after calibration (loop bench) | 1.5 % | 0.40 % (TRIM 154) | 0.02 % (TRIM 174) | 0.32 % (TRIM 123) |
+| calibrated_error: transistors at the code the model search found | 1.5 % | 0.22 % (TRIM 153) | 0.02 % (TRIM 174) | 0.32 % (TRIM 123) |
+| calibrated_error_mismatch: five samples at tt | 1.5 % | 0.05 to 0.50 % | | |
+| search: model with logic | 1 % | 0.19 % | 0.03 % | 0.31 % |
+| model_agreement: model against transistors at TRIM 0, 128, 255 | 0.5 % | 0.23 % | 0.20 % | 0.12 % |
+| trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.130 MHz | 0.965 MHz | 1.339 MHz |
+| trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 4.489 MHz | 3.718 MHz | 5.470 MHz |
+| supply_pull at TRIM 128 | 3 % | 0.35 % | 0.45 % | 0.29 % |
 | supply_pull_plain_ring (stretch, plain ring on VDDD, schematic) | | 1.79 % | 1.35 % | 1.54 % |
-| drift at TRIM 128, -40 to 105 C | 8 % (4 % goal) | 0.62 % | 1.03 % | 2.00 % |
-| startup: worst error from 40 us on, after a 10 us ramp | 10 % | 0.031 % | 0.020 % | 0.044 % |
-| reference_startup: worst settling of six cases (drawn core) | 20 us | 4.03 us | 4.07 us | 4.13 us |
-| supply_current at 2.2 MHz (TRIM 120 and 152) | 6 uA (tt) | 4.09 uA | | |
+| drift at TRIM 128, -40 to 105 C | 8 % (4 % goal) | 2.03 % | 1.37 % | 2.50 % |
+| startup: worst error from 40 us on, after a 10 us ramp | 10 % | 0.036 % | 0.022 % | 0.041 % |
+| reference_startup: worst settling of six cases (drawn core) | 20 us | 4.23 us | 4.29 us | 4.36 us |
+| supply_current at 2.2 MHz (TRIM 144 and 176) | 6 uA (tt) | 4.13 uA | | |
 
 Printed beside the rows (same run): the supply pull at TRIM 0 and 255 over VDD 2.1 to 2.5 V
-(trim search) is 0.09 and 5.16 % at tt, 0.08 and 14.6 % at ss_cold, 0.10 and 0.55 % at ff_hot.
-With EN low the oscillator draws 0.31 nA from VDD and 0.45 nA from VDDD at tt (current bench).
-The reference's saturation margin (budget 100 mV) is at least 117 mV on every device but XMPA,
-the uncascoded IRAIL output, which keeps -70, -106 and +0.4 mV at TRIM 255 and 2.1 V at tt,
-ss_cold and ff_hot (`cascode_margin` in `signoff/pending`). XMPA out of saturation above TRIM 208
-at 2.1 V is also what the model misses at ss_cold and what moves TRIM 255 with the supply
-(`doc/failures.rst`).
+(trim search) is 0.09 and 0.11 % at tt, 0.08 and 0.13 % at ss_cold, 0.11 and 0.11 % at ff_hot.
+The model's code step at the code found is 0.62, 0.76 and 0.50 % at tt, ss_cold and ff_hot and
+0.58 to 0.66 % in the five mismatch samples (TRIM 142 to 162), so the largest step between the
+lowest and the highest calibrated code (TRIM 123 to 174) is 0.76 %, against the 0.8 % of the
+plan. The model's supply checks reach 0.22 % and its temperature checks 1.37 % (TRIM 255 at
+105 C, tt) and 0.29 % at the codes found. With EN low the oscillator draws 0.58 nA from VDD and
+0.48 nA from VDDD at tt (current bench). The reference's saturation margin (budget 100 mV) is at
+least 286, 208 and 133 mV at tt, ss_cold and ff_hot on every device at TRIM 0, 128 and 255 and
+VDD 2.1 and 2.5 V; XMPA, the IRAIL output, keeps 343, 208 and 492 mV.
 
 The logic rows are met: the self-checking bench reports 0 failures in fourteen cases, the reset
 test 0 unknown outputs, and the stock OpenROAD flow 0 violations with 4.50 ns setup and 0.117 ns
 hold slack at the slow and fast corners with a 5 % derate (40 ns clock). Under ten fixed-seed
-mismatch samples at tt, f(0) stays at or below 1.245 MHz and f(255) at or above 5.049 MHz.
-`fault_circuit` (the ring supplied from VDDD) fails supply_pull, `fault_logic` (the SAR decision
-on count[7]) fails the logic bench, and `fault_layout` (a shorted rstring unit) fails LVS. The
-model fault is left out because its three trim searches would take CI past 30 minutes
-(`signoff/pending`). The jitter estimate (stretch) is not built yet.
+mismatch samples at tt, f(0) stays at or below 1.213 MHz and f(255) at or above 4.205 MHz.
+`fault_circuit` (the ring supplied from VDDD) fails supply_pull, `fault_circuit_model` (TRIM bits
+6 and 7 crossed) fails calibrated_error_mismatch, `fault_logic` (the SAR decision on count[7])
+fails the logic bench, and `fault_layout` (a shorted rstring unit) fails LVS. The jitter estimate
+(stretch) is not built yet.
 
 Every transient of CI runs through. The stops that ngspice made at the restorer's latch flip are
 cured by a 38 fF MIM capacitor on each latch node (`cells/restorer.spice`), and the one at the
 reference's enable latch at ff_hot by a gate capacitor on its latch node (XMCL); the causes and
 the runs that show them (`scripts/stop_rate.py`) are in `doc/failures.rst`.
 
-In the run of fc0879e the loop bench took 1410, 1449 and 1280 s of ngspice analysis at tt,
-ss_cold and ff_hot. CI took 29 min 43 s on 8 cores (06:45:16 to 07:14:59), with 1571 s for the
-specification check and 166 s for the planted faults; `signoff/core.toml` and then the margins
-bench ran beside it on one core. The margin to 30 minutes is small: the run of 40cfbaf took
-29 min 54 s and that of 0ab2d68 28 min 56 s with nearly the same benches, and the run of 3967271,
-with the pull at TRIM 0 and 255 in the pull bench, took 35 min 0 s (`doc/failures.rst`,
-"Sign-off at 35 minutes").
+In the run of 7cd1f2d the loop bench took 1538, 1476 and 1394 s of ngspice analysis at tt,
+ss_cold and ff_hot. CI took 32 min 8 s on 8 cores (16:35:21 to 17:07:29), with 1546 s for the
+specification check and 374 s for the planted faults, which signoff runs once the check has
+ended; `signoff/core.toml`, the margins bench and the measurement tests ran beside it on one core.
+The run of ed426c9, which judged the model fault on the three corner runs of calibrated_error,
+took 47 min 20 s and did not count that fault (`doc/failures.rst`, "Sign-off at 47 minutes with
+the model fault").
 
-The drawn core is 204 x 84 um, `core.area_um2` = 17147 (0.017 mm2 against 0.025 mm2), with zero
+The drawn core is 208 x 77 um, `core.area_um2` = 15896 (0.016 mm2 against 0.025 mm2), with zero
 DRC errors and an LVS match in `signoff/core.toml`. `layout/core.py` draws it from one module a
 block (`layout/ref.py`, `layout/rstring.py`, `layout/ring.py`) with the kit's PCells, and `make
 layout` writes `build/gds/core.gds` and the reduced extracted netlist that the benches simulate.
