@@ -152,9 +152,9 @@ Rail and ring
     take about 180 ppm/K (from 38 to 45 % of R(128) with R(128)/R_min held at 2.2).
 
   XMA therefore stays at gm/ID 17 (0.5/2 um, near its zero-TC point) and XMB at gm/ID 18 on it,
-  with the follower isolated. The gate climbs 0.17 V from TRIM 128 to 255 at ss_cold (1.58 to
-  1.75 V), against 0.29 V before, and ``scripts/char_ring.py`` gives -0.377 mV/K at a fixed
-  IRAIL of 0.125 uA (tt). With XMB at 2/2 um the drift bench gave 1.35 % at tt (schematic), and
+  with the follower isolated. The gate climbs 0.17 V from TRIM 128 to 255 at ss_cold and 2.1 V
+  (1.63 to 1.80 V, margins bench on the extracted core of 09cdc2e), against 0.29 V before, and
+  ``scripts/char_ring.py`` gives -0.377 mV/K at a fixed IRAIL of 0.125 uA (tt). With XMB at 2/2 um the drift bench gave 1.35 % at tt (schematic), and
   with 1/2.5 um, which the trip margin needs, 2.30 % at tt, 1.61 % at ss_cold and 2.83 % at
   ff_hot, falling with temperature. With the final string (29 rsil units, 36.8 % of R(128)) it
   gives 2.03 % at tt, 1.37 % at ss_cold and 2.50 % at ff_hot on the extracted core
