@@ -54,7 +54,7 @@ REFSTART_EN_CYCLE = "reenable"  # the only case in which EN falls
 REFSTART_BAND = 0.05
 REFSTART_TAIL = 25e-6  # run after each moment: the 20 us limit and a margin
 REFSTART_EN_DELAY = 0.1e-6  # EN edge of 5 ns through the kit buffer
-# The bench reads the reference through IRAIL, a quarter copy of a branch (0.09 uA at ss_cold)
+# The bench reads the reference through IRAIL, a quarter copy of a branch (0.10 uA at ss_cold)
 REFSTART_RUNNING_MIN = 25e-9
 
 
