@@ -24,7 +24,7 @@ foreach celsius -40 0 27 65 105
   option temp=$celsius
   set name = "drift_{$celsius}.txt"
   echo case drift_{$celsius}
-  tran 5n 22u uic
+  tran 5n 20u uic
   rusage time
   wrdata $name v(clkroot) v(x1.clk) v(vdd) v(vddd)
 end

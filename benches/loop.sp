@@ -33,12 +33,12 @@ vcal cal_src 0 pwl(0 0
 + {cal_at+630u} 0 {cal_at+630u+5n} {vhigh} {cal_at+746u} {vhigh} {cal_at+746u+5n} 0
 + {cal_at+756u} 0 {cal_at+756u+5n} {vhigh} {cal_at+872u} {vhigh} {cal_at+872u+5n} 0
 + {cal_at+882u} 0 {cal_at+882u+5n} {vhigh} {cal_at+998u} {vhigh} {cal_at+998u+5n} 0)
-* RSTN meets only the logic, so it reaches the bridge through its 1 kohm alone.
-ren en_src en_pad 1k
+* Each control reaches its pin through its 1 kohm alone. Kit buffers here were idle after their
+* edges, and without them and the TRIM inverters the first 280 us at tt gave the same start
+* frequency and settling time in 13 % less analysis time (doc/failures.rst).
+ren en_src en 1k
 rrstn rstn_src rstn 1k
-rcal cal_src cal_pad 1k
-xen en en_pad vddd 0 sg13g2_buf_1
-xcal cal cal_pad vddd 0 sg13g2_buf_1
+rcal cal_src cal 1k
 
 * OSCILLATOR
 xosc vdd vddd 0 en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk osc
@@ -51,26 +51,25 @@ xpins clk_root 0 cap_cmim w=7.15u l=7.15u
 * LOGIC
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vhigh} t_rise=150p t_fall=150p
-* TRIM leaves the bridge as its complement, for the kit inverters that drive the core
-.model to_inverters dac_bridge out_low={vhigh} out_high=0 t_rise=150p t_fall=150p
+* TRIM leaves the bridge as a fraction of VDDD, so each bit follows the logic rail as a flop would
+.model to_share dac_bridge out_low=0 out_high=1 t_rise=150p t_fall=150p
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/loop.vvp"]
 ainputs [clk_root rstn en cal] [clk_d rstn_d en_d cal_d] to_logic
 asearch [clk_d rstn_d en_d cal_d] [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d] search
 aoutputs [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [trim7_q trim6_q trim5_q trim4_q trim3_q trim2_q trim1_q trim0_q] to_inverters
++ [trim7_q trim6_q trim5_q trim4_q trim3_q trim2_q trim1_q trim0_q] to_share
 adone [done_d] [done_q] to_analog
 
 * TRIM DRIVERS
-* The output stage of the logic's flops: sg13g2_inv_1 is that of sg13g2_buf_1. DONE meets nothing
-* but the saved waveform, so it has no driver.
-xtrim7 trim7 trim7_q vddd 0 sg13g2_inv_1
-xtrim6 trim6 trim6_q vddd 0 sg13g2_inv_1
-xtrim5 trim5 trim5_q vddd 0 sg13g2_inv_1
-xtrim4 trim4 trim4_q vddd 0 sg13g2_inv_1
-xtrim3 trim3 trim3_q vddd 0 sg13g2_inv_1
-xtrim2 trim2 trim2_q vddd 0 sg13g2_inv_1
-xtrim1 trim1 trim1_q vddd 0 sg13g2_inv_1
-xtrim0 trim0 trim0_q vddd 0 sg13g2_inv_1
+* DONE meets nothing but the saved waveform, so it has no driver.
+btrim7 trim7 0 v=v(vddd)*v(trim7_q)
+btrim6 trim6 0 v=v(vddd)*v(trim6_q)
+btrim5 trim5 0 v=v(vddd)*v(trim5_q)
+btrim4 trim4 0 v=v(vddd)*v(trim4_q)
+btrim3 trim3 0 v=v(vddd)*v(trim3_q)
+btrim2 trim2 0 v=v(vddd)*v(trim2_q)
+btrim1 trim1 0 v=v(vddd)*v(trim1_q)
+btrim0 trim0 0 v=v(vddd)*v(trim0_q)
 
 * The operating point of the whole circuit does not converge, so the run starts from uic
 * with ramped supplies.

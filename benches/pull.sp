@@ -27,7 +27,7 @@ foreach supply 2.1 2.3 2.5
     reset
     set name = "pull_{$supply}_{$logic}.txt"
     echo case pull_{$supply}_{$logic}
-    tran 5n 22u uic
+    tran 5n 20u uic
     rusage time
     wrdata $name v(clkroot) v(x1.clk) v(vdd) v(vddd)
   end

@@ -26,11 +26,11 @@ foreach celsius -40 27 105
     option temp=$celsius
     set name = "trim_{$code}_{$celsius}.txt"
     echo case trim_{$code}_{$celsius}
-    * TRIM 255 settles within 14 us (post.FAST_SETTLED), TRIM 0 needs 22 us (post.SETTLED)
+    * TRIM 255 settles within 12 us (post.FAST_SETTLED), TRIM 0 needs 20 us (post.SETTLED)
     if $code = 255
-      tran 5n 14u uic
+      tran 5n 12u uic
     else
-      tran 5n 22u uic
+      tran 5n 20u uic
     end
     rusage time
     wrdata $name v(clkroot) v(x1.clk) v(vdd) v(vddd)

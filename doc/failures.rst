@@ -38,7 +38,65 @@ Reference
   L = 5 um started and reached 0.429 uA by the end of the ramp. The mirror went back to L = 5 um
   and the settling budget stays open in ``signoff/pending`` with these three attempts. On the
   redesigned core (string base, IRAIL branch, isolated follower) the loop bench reads 5.97, 6.32
-  and 8.49 us at tt, ss_cold and ff_hot (clean-clone run of 7cd1f2d); no attempt was made on it.
+  and 8.49 us at tt, ss_cold and ff_hot (clean-clone run of 7cd1f2d).
+
+  At ff_hot f(128) is 2.26 MHz, above the 2.2155 MHz band, so the first SAR step there is TRIM 128
+  to 64, not 128 to 192, and the falling current makes it the slowest step. A scratch trim-step
+  bench (oscillator with TRIM from ideal sources with 0.2 ns edges, step at 30 us, judged as the
+  loop bench judges it) gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Step, corner
+       - Schematic
+       - Extracted core
+     * - 128 to 192, tt
+       - 5.84 us
+       -
+     * - 128 to 192, ss_cold
+       - 6.14 us
+       -
+     * - 128 to 192, ff_hot
+       - 6.01 us
+       - 6.11 us
+     * - 128 to 64, ff_hot
+       - 7.80 us
+       - 8.46 us (loop bench 8.49 us)
+
+  Every reference node, IRING and the rail decay with one time constant: 0.79, 0.83 and 0.88 us
+  after the step to 192 at ss_cold, tt and ff_hot, and 1.28 us (1.35 us extracted) after the step
+  to 64 at ff_hot. An AC run with a current into gate_n gives the same pole (1.28 us at TRIM 64,
+  0.88 us at TRIM 192, ff_hot). It is the sum of the open-loop time constants of the two gate
+  lines, stretched by 1/(1 - L) = 3.6, where L = 0.72 is the loop gain read from the same run.
+  At TRIM 64, ff_hot, gate_n holds about 0.75 pF against 3.5 uS of XMN1 (0.21 us, the pair's
+  300 um2 with XMN2's C_gs partly bootstrapped by source2) and gate_p 0.74 pF against 5.6 uS
+  (0.13 us, three mirror devices of 80 um2). With the pair untouched and every gate_p device at
+  the smallest size tried, the pole stays at 0.87 us, so the pair's gate area has to go down.
+  Three attempts were made in the scratch bench:
+
+  - The mirror (XMP1, XMP2, XMPR) and XMPN at half W and half L, XMPW and XMPE kept at L = 5 um,
+    and XMNA at 0.5/8 um: 5.96 us at 128 to 64, ff_hot, with a pole of 0.94 us.
+  - The same with XMN2 at 103 um2 (W/L twice that of XMN1 at L = 14.14 um, W trimmed to hold the
+    current): 4.95 us at 128 to 64, ff_hot, and 3.08 us at 128 to 192, ff_hot. The reference now
+    settles at 0.66 us, and the tail is the rail, whose gate IRAIL lags gate_a and undershoots by
+    2 mV near 3 us.
+  - The same with XMPAD and XMPA at half W and half L, so that gate_a no longer lags, and XMNA at
+    W = 0.53 um to hold IRAIL: 3.37, 3.54 and 3.06 us at 128 to 192 (tt, ss_cold, ff_hot) and
+    4.84 us at 128 to 64, ff_hot. With the drawn core's wiring capacitance of each reference net
+    added to the schematic (a copy that reproduces the extracted 1.35 us pole), the step to 64
+    settles in 5.00 us, at the budget's edge. f(128) moves by -0.46 %, -0.26 % and -0.86 % at
+    tt, ss_cold and ff_hot. The margins bench (schematic) gives at least 137.5 mV (XMN2 at
+    ff_hot, 134.5 mV before), and refstart (schematic, ss_cold) starts within 2.2 us in every
+    case, the 1 ms ramp included.
+
+  The third attempt is not taken. Its extracted figure is an estimate at the budget's edge, not
+  below it, and it would need the core redrawn. It also gives up two properties of the reference:
+  XMN2 would no longer be two fingers of XMN1, so the pair ratio rests on the length dependence of
+  the threshold (1.5 % spread in current over the corners and codes), and each mirror device
+  falls from 80 to 20 um2 of gate. The step as drawn settles within the 10 us gap before the next
+  count starts. Its best figure, 4.84 us on the schematic at ff_hot, stands with the budget in
+  ``signoff/pending``.
 * **Drift 6.2 %.** The first cut put 58 % rsil into R at TRIM 128, so TC(R) was +1869 ppm/K and
   the drift bench gave 6.17 % (2.052 to 1.838 MHz). The section was cut to 31 units (38 %), and
   the drift bench gives 0.32 %. The reasoning is in ``doc/temperature.rst``.
@@ -442,6 +500,32 @@ folders, unless they say otherwise.
   scratch run of that row on the patched copy (``signoff run ... --only =spec
   --items=calibrated_error_mismatch -j 2``, the fault's own command) read 27.1 to 27.7 % in all
   five samples in 373 s. The measurement tests now run beside the sign-off as well.
+* **Sign-off at 32 minutes.** The clean-clone run of 7cd1f2d took 32 min 8 s. The loop bench at
+  tt ended the specification check (1544 s of wall time, against 1482 and 1402 s at ss_cold and
+  ff_hot), and the faults took 374 s after it, three rounds of the model fault's five trim
+  searches on its two cores. The other runs held the four remaining cores for the whole check, so
+  a shorter loop alone would not have shortened it. Two changes, neither of which touches a step
+  or a tolerance:
+
+  - The loop deck lost the kit buffers on EN and CAL, idle after their edges, and the eight kit
+    inverters on TRIM, which switch a dozen times in 1060 us. TRIM now follows VDDD through a
+    behavioural copy of the bridge's level, as in the fixture. Over the first 280 us at tt
+    (scratch copies of the generated deck, started together) the analysis took 427 s with every
+    cell, 397 s without the two buffers and 370 s without the inverters as well, with the same
+    iterations. The start frequency read 1.89591, 1.89592 and 1.89587 MHz and the settling time
+    5.96699, 5.96748 and 5.96706 us. The whole loop at tt (``signoff sim``, scratch folder) then
+    took 1319 s of analysis and ended on TRIM 154 at 2.2088 MHz, as before. Its printed CLK fall
+    time went from 0.73 to 1.55 ns and its low level from -0.03 to -1.5 % of VDDD: without the
+    cells' devices the time step takes the edges after DONE in steps of up to 1.5 ns, as in the
+    fixture benches (1.43 ns at tt in the trim bench), and the 18 mV dip below VSS lasts one
+    step. The frequency comes from interpolated mid-level crossings and did not move.
+  - The settled window went from 14 to 22 us to 14 to 20 us, and the short one from 8 to 14 us to
+    8 to 12 us. Over the stored runs of the redesigned core (two clean-clone runs, crossings and
+    mismatch, every trim, pull, drift and trim search case that ran to 22 us) f over 14 to 20 us
+    lay within 0.019 % of f over 14 to 22 us in 674 runs, the worst at TRIM 0, -40 C. At TRIM 240
+    and 255, f over 8 to 12 us lay within 0.0084 % of f over 8 to 14 us in 177 runs. The current
+    bench keeps 14 to 22 us, since the proof is of frequency.
+
 * **Model at ss_cold (fixed by the headroom redesign).** The trim search's check deck at ss_cold runs TRIM 0, 128,
   255 and the code found at 2.1 V and -40 C, each from EN to 22 us and measured over 14 to 22 us
   (clean-clone run of 3967271, extracted core). The transistors give 0.8787, 1.6952 and

@@ -24,10 +24,14 @@ DRIFT_TEMPS = (-40, 0, 27, 65, 105)
 CURRENT_CODES = (144, 176)
 
 # Windows, in seconds from the start of each transient
-SETTLED = (14e-6, 22e-6)  # within 0.05 % of an 18 to 30 us window in 74 runs (doc/failures.rst)
-# At TRIM 255 the reference runs at four times the current of TRIM 0 and settles sooner: within
-# 0.015 % of the 14 to 22 us window in 144 trim runs (doc/failures.rst)
-FAST_SETTLED = (8e-6, 14e-6)
+# 14 to 22 us lay within 0.05 % of 18 to 30 us in 74 runs, and 14 to 20 us within 0.019 % of 14 to
+# 22 us in 674 stored runs of the redesigned core (doc/failures.rst, "Sign-off at 32 minutes")
+SETTLED = (14e-6, 20e-6)
+# At TRIM 255 the reference runs at four times the current of TRIM 0 and settles sooner: 8 to 14 us
+# within 0.015 % of 14 to 22 us in 144 trim runs, and 8 to 12 us within 0.0084 % of 8 to 14 us in 177
+FAST_SETTLED = (8e-6, 12e-6)
+# The current bench averages over whole periods in its own window, which its deck ends at 22 us
+CURRENT_WINDOW = (14e-6, 22e-6)
 STARTUP_FROM = 40e-6
 STARTUP_CHECK = (80e-6, 90e-6)
 STARTUP_FINAL = (90e-6, 100e-6)
@@ -248,11 +252,11 @@ def current(folder, corner):
     for code in CURRENT_CODES:
         case = f"current_{code}"
         data = measure.read_wrdata(folder / f"{case}.txt", CURRENT_COLUMNS)
-        check_supplies(data, SETTLED, corner.vdd, corner.vddd, case)
-        check_held(data, "en", SETTLED, True, case)
-        clk_levels(data, SETTLED, case)
+        check_supplies(data, CURRENT_WINDOW, corner.vdd, corner.vddd, case)
+        check_held(data, "en", CURRENT_WINDOW, True, case)
+        clk_levels(data, CURRENT_WINDOW, case)
         level = (max(data["root"]) + min(data["root"])) / 2
-        edges = measure.crossings(data["time"], data["root"], level, "rise", *SETTLED)
+        edges = measure.crossings(data["time"], data["root"], level, "rise", *CURRENT_WINDOW)
         if len(edges) < 3:
             raise measure.MeasureError(f"{case}: {len(edges)} CLK edges in the current window, at least 3 needed")
         frequency = (len(edges) - 1) / (edges[-1] - edges[0])

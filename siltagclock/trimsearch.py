@@ -21,7 +21,7 @@ SUPPLY_CODES = (16, 240)
 TEMP_CODES = (16, 240)
 CHECK_CODES = (0, 128, 255)
 # Codes that settle within post.FAST_SETTLED: TRIM 255 (144 trim runs), and TRIM 240, whose f over 8 to
-# 14 us lies within 0.011 % of f over 14 to 22 us in 74 stored fit runs (doc/failures.rst)
+# 14 us lay within 0.011 % of f over 14 to 22 us in 74 stored fit runs (doc/failures.rst)
 SHORT_CODES = (240, 255)
 
 # EN rises at 2 us behind its buffer

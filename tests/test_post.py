@@ -52,16 +52,16 @@ def test_trim_worst_in_the_other_order(tmp_path):
     assert found["f255_mhz"] == pytest.approx(2.95, rel=2e-3)
 
 
-def test_trim_255_runs_end_at_14_us(tmp_path):
+def test_trim_255_runs_end_at_12_us(tmp_path):
     trim_folder(tmp_path, {(0, -40): 1.50e6, (0, 27): 1.60e6, (0, 105): 1.65e6,
-                           (255, -40): 3.10e6, (255, 27): 3.00e6, (255, 105): 2.95e6}, stops={0: 22e-6, 255: 14e-6})
+                           (255, -40): 3.10e6, (255, 27): 3.00e6, (255, 105): 2.95e6}, stops={0: 20e-6, 255: 12e-6})
     found = dict(post.trim(tmp_path, corner()))
     assert found["f255_mhz"] == pytest.approx(2.95, rel=2e-3)
     assert found["f0_mhz"] == pytest.approx(1.65, rel=2e-3)
 
 
-def test_trim_0_run_that_ends_at_14_us_fails(tmp_path):
-    trim_folder(tmp_path, {(code, temp): 2e6 for code in (0, 255) for temp in (-40, 27, 105)}, stops={0: 14e-6})
+def test_trim_0_run_that_ends_at_12_us_fails(tmp_path):
+    trim_folder(tmp_path, {(code, temp): 2e6 for code in (0, 255) for temp in (-40, 27, 105)}, stops={0: 12e-6})
     with pytest.raises(measure.MeasureError, match="not the window"):
         dict(post.trim(tmp_path, corner()))
 

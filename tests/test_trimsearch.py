@@ -140,7 +140,7 @@ def test_decks_of_one_run_share_the_circuit(tmp_path):
     check = trimsearch.deck("check", text, [trimsearch.Case(code, 2.3, 27) for code in (150, 0, 128, 255)])
     assert fit.split(".control")[0].splitlines()[1:] == check.split(".control")[0].splitlines()[1:]
     assert ".include core.spice" not in fit.lower()
-    assert "tran 5n 14u uic" in check and "tran 5n 22u uic" in check
+    assert "tran 5n 12u uic" in check and "tran 5n 20u uic" in check
 
 
 def test_fit_ends_only_the_proven_codes_early():
