@@ -289,12 +289,12 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
      - 1.74 ns, 1.41 ns
      - 3.30 ns, 1.53 ns
      - extracted
-   * - Period jitter
-     - not estimated yet (signoff/pending)
-     -
-     -
-     -
-     -
+   * - Period jitter, rms (estimate)
+     - .noise estimate at TRIM 112, below every calibrated code, from 1 kHz (jitter bench, ``signoff sim`` of d166538); stretch limit 0.5 ns
+     - 1.20 ns
+     - 1.47 ns
+     - 0.96 ns
+     - extracted
 
 The logic, ``tagclock_cal``, goes through the stock OpenROAD flow (``scripts/flow.py``, same CI
 run): 148 cells and 2482 um2 of cell area, no routing or antenna violation, and worst slacks with

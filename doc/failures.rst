@@ -572,3 +572,80 @@ folders, unless they say otherwise.
   inversion level at TRIM 128 is about 60 with RAIL near 0.8, while V(source2) read through the
   same pair law gives 12 at tt and the ring's own law on the measured current gives RAIL 0.43
   (scratch decks of 56860e5).
+
+Jitter estimate
+---------------
+
+Runs are ``signoff sim signoff/siltagclock.toml jitter`` at TRIM 112 on the extracted core of
+d166538, in scratch folders, unless they say otherwise. The bench times the ten edge windows of a
+period from a transient, holds the ring in the state of an edge, and takes the probed stages' own
+noise and that of the bias lines and the rail from .noise.
+
+* **.noise refused under KLU.** ngspice 45 gives no wrong figures under KLU but none at all: every
+  noise analysis ends with "Noise simulation is not (yet) supported with 'option KLU'" and "noise
+  simulation(s) aborted". The corner header that signoff writes selects KLU, so the noise deck puts
+  ``.option sparse`` after the header's include, which selects Sparse 1.3 for that deck alone
+  (``option sparse`` in the control block does the same). The transient keeps KLU.
+* **Poly resistors checked.** The kit's rsil and rppd (r3_cmc, OSDI) make thermal noise in
+  ngspice's .noise, so none is added by hand. One resistor fed by a zero current source (scratch
+  deck, res_typ) gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Resistor
+       - T
+       - R
+       - .noise at 1 MHz
+       - sqrt(4kTR)
+     * - rsil 0.5/50 um
+       - 27 C
+       - 691 ohm
+       - 3.3846 nV/rtHz
+       - 3.3846 nV/rtHz
+     * - rppd 1/20 um
+       - 27 C
+       - 5208 ohm
+       - 9.2916 nV/rtHz
+       - 9.2916 nV/rtHz
+     * - rsil, rppd at 10 uA
+       - -40 and 105 C
+       -
+       - within 0.02 % of sqrt(4kTR)
+       -
+
+  With 10 uA through them they add the model's flicker noise, which passes the thermal level
+  below about 30 Hz (rsil) and 300 Hz (rppd). In the bench's noise deck at tt the reference's
+  resistors carry 5.6 % of the common noise power (per-device summary of the lines-free run, 1 kHz
+  to 100 MHz, scratch copy).
+* **Stretch row missed.** The estimate is 1.20 ns at tt, 1.47 ns at ss_cold and 0.96 ns at
+  ff_hot against 0.5 ns. The edges give 0.42, 0.49 and 0.36 ns, and the noise common to every
+  stage gives 1.13, 1.39 and 0.90 ns. With a lower limit of 100 Hz in place of 1 kHz the totals rise
+  by 2 %. The per-device summary at tt puts the common noise in two places:
+
+  - the reference's PMOS mirror, XMP1, XMP2 and the IRING output XMPR (37 %), with the pair
+    XMN1 and XMN2 at 9 %;
+  - the ring's own bias: XMBP (20 %), XMMN (9 %) and XMBN (8 %). XMMN and XMBP carry a fifth of
+    the stage current (m = 1 against m = 5 of XMSP), so their noise reaches the rising edges
+    five times larger in current, and it moves all five of them together.
+
+  The common noise falls off only above about 1 MHz, close to 1/T, so the sinc window of the
+  period passes most of it.
+* **Rail pull settles late.** After the bench's 0.5 uA load step on RAIL at 14 us the rail rings
+  for about 4 us (it dips to 0.921 V and settles at 0.931 V at tt). Measured over 15 to 18 us the
+  pull read 824 ns/V, over 18 to 21 us 863 ns/V, and over 22 to 30 us 862 ns/V (scratch run to
+  30 us). The bench measures from 18 us. The law T = 5 C (2 V_rail - Vtn - abs(Vtp)) / I, with C / I
+  from the taps' slews at half swing in a scratch transient at tt, gives 1066 ns/V, 24 % above
+  the two rail levels, so the bench uses the levels.
+* **Held lines move the stage's own noise.** The 1 F capacitors that short IRING, BIASP and RAIL
+  for the held runs change the probed stage's own noise by up to 5 % above 30 MHz (tt), so the
+  lines-free period noise less the held one turns negative there. Above 10/T, where sinc^2 lies
+  below 1e-3, the bench counts such points as zero common noise. Below 10/T a negative point
+  fails.
+* **Period against current.** The common part takes T inversely proportional to the stage
+  currents. 10 nA into the IRING diode at 14 us (about +1.9 % of its current) shortened T by 2.19 %, of
+  which 0.11 % came through the rail (scratch copy of the transient at tt), so d ln T / d ln I is
+  about -1.08 and the common part may read some 8 % low.
+* **Left out.** The restorer's own noise at its input crossing (its taps slew at 8 to 11 V/us) is
+  not estimated. The noise deck's operating point has one stage drawing from RAIL, and its rail
+  lies 9, 5 and 18 mV above the running rail at tt, ss_cold and ff_hot.
