@@ -131,7 +131,7 @@ high when RSTN or EN releases the search is not measured.
 Electrical characteristics
 --------------------------
 
-All figures in this table come from the CI run of commit 7cd1f2d (``bash .ci/run`` on a clean
+All figures in this table come from the CI run of commit 197759b (``bash .ci/run`` on a clean
 clone) unless a row names another run. The columns are the three corners (tt 2.3 V, 1.2 V, 27 C;
 ss_cold 2.1 V, 1.08 V, -40 C, wcs passives; ff_hot 2.5 V, 1.32 V, 105 C, bcs passives). Transistor
 figures are extracted (core, with its coupling capacitors) with the rail and restorer schematic.
@@ -195,21 +195,21 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
      - model
    * - Model error at TRIM 0, 128, 255
      - largest, against transistors at the corner (trimsearch); limit 0.5 %
-     - 0.23 %
+     - 0.24 %
      - 0.20 %
      - 0.12 %
      - model
    * - Model error over supply
      - TRIM 0, 255 and the code found at the VDD points the corner is not at (trimsearch)
-     - 0.22 % (TRIM 255, 2.5 V)
+     - 0.23 % (TRIM 255, 2.5 V)
      - 0.22 % (TRIM 255, 2.3 V)
-     - 0.13 %
+     - 0.12 %
      - model
    * - Model error over temperature
      - TRIM 0, 255 and the code found at the temperature ends the corner is not at (trimsearch)
      - 1.37 % (TRIM 255, 105 C; 0.19 % at the code found)
-     - 1.24 % (TRIM 255, 105 C; 0.29 % at the code found)
-     - 0.19 %
+     - 1.22 % (TRIM 255, 105 C; 0.29 % at the code found)
+     - 0.20 %
      - model
    * - Error after calibration, whole loop
      - transistors with the logic in ngspice (loop bench)
@@ -218,9 +218,9 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
      - 0.32 % (TRIM 123)
      - extracted
    * - First trim step settling to 0.1 %
-     - TRIM 128 to 192 (loop bench); budget 5 us
+     - TRIM 128 to 192, at ff_hot 128 to 64 (loop bench); budget 5 us
      - 5.97 us
-     - 6.32 us
+     - 5.93 us
      - 8.49 us
      - extracted
    * - Supply pull at TRIM 128
@@ -286,11 +286,11 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
    * - CLK edges, 10 to 90 %
      - restorer output, rise and fall (trim bench)
      - 1.53 ns, 1.43 ns
-     - 1.74 ns, 1.41 ns
-     - 3.30 ns, 1.53 ns
+     - 1.71 ns, 1.41 ns
+     - 3.30 ns, 1.21 ns
      - extracted
    * - Period jitter, rms (estimate)
-     - .noise estimate at TRIM 112, below every calibrated code, from 1 kHz (jitter bench, ``signoff sim`` of d166538); stretch limit 0.5 ns
+     - .noise estimate at TRIM 112, below every calibrated code, from 1 kHz (jitter bench); stretch limit 0.5 ns, missed
      - 1.20 ns
      - 1.47 ns
      - 0.96 ns
@@ -331,5 +331,5 @@ Core layout (208 x 77 um, drawn by ``layout/core.py``).
 
 The plots are drawn by ``scripts/plots.py`` from the run folders of a CI run
 (``python3 scripts/plots.py build/signoff/siltagclock/spec``). Those above come from the CI run of
-commit 7cd1f2d. The layout picture is drawn by ``layout/plot.py`` from the GDS that
+commit 197759b. The layout picture is drawn by ``layout/plot.py`` from the GDS that
 ``layout/core.py`` writes at that commit.

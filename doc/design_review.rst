@@ -101,7 +101,10 @@ below with the run or test that covers it. Rows, benches and figures are those o
      - None needed. Trim settling within 0.1 % in 5 us stays a budget.
      - The loop bench prints ``settle_us`` after the first SAR decision: 6.1 us at tt (schematic) for the
        largest step (TRIM 128 to 192), over the 5 us budget and inside the 20 us gap. Listed in
-       doc/failures.rst.
+       doc/failures.rst. On the drawn core of 197759b (clean-clone run) it reads 5.97, 5.93 and
+       8.49 us at tt, ss_cold and ff_hot, where the first step is TRIM 128 to 64, against the 5 us
+       budget and inside the 10 us gap. Three attempts on the present reference reached 4.84 us at
+       ff_hot on the schematic and were not taken; the budget stays in signoff/pending.
    * - R1
      - blocks calibrated_error
      - Only a configuration of kind models exists, so a drawn string with a shorted unit would
@@ -203,7 +206,11 @@ below with the run or test that covers it. Rows, benches and figures are those o
        limit stays at 5 ns (doc/failures.rst, "Sign-off over 30 minutes"). With the trim search,
        the plain ring, the logic benches and the flow, CI took 29 min 26 s (commit de937bd).
      - CI wall time and the loop's analysis time in the README: the clean-clone run of b4ce3d6
-       took 28 min 11 s on 8 cores, with 1277 s of loop analysis at ss_cold.
+       took 28 min 11 s on 8 cores, with 1277 s of loop analysis at ss_cold. After the headroom
+       redesign and with the model fault back, the run of 7cd1f2d took 32 min 8 s. The loop deck
+       then lost its idle EN and CAL buffers and TRIM inverters, and the settled windows became
+       14 to 20 us and 8 to 12 us (doc/failures.rst, "Sign-off at 32 minutes"): the run of
+       197759b took 30 min 13 s, with 1322 s of loop analysis at tt, 13 s over the aim.
    * - R13
      - blocks model_agreement; budget
      - The PMOS cascode bias XMPB is a square-law diode fed from the trimmed current, so its V_SG

@@ -526,6 +526,13 @@ folders, unless they say otherwise.
     and 255, f over 8 to 12 us lay within 0.0084 % of f over 8 to 14 us in 177 runs. The current
     bench keeps 14 to 22 us, since the proof is of frequency.
 
+  The clean-clone run of 197759b, with the jitter bench added, then took 30 min 13 s: 1444 s for
+  the specification check and 363 s for the faults. The loops ended about 22 minutes in, and the
+  check ran on for 108 s while the last startup, drift and current runs, started in the order of
+  the rows, finished on the other cores. The model fault's five trim searches still took three
+  rounds (108 to 136 s each). The same codes and calibrated errors came out as in the run of
+  7cd1f2d, and the model errors within 0.01 %. The 30-minute aim is missed by 13 s.
+
 * **Model at ss_cold (fixed by the headroom redesign).** The trim search's check deck at ss_cold runs TRIM 0, 128,
   255 and the code found at 2.1 V and -40 C, each from EN to 22 us and measured over 14 to 22 us
   (clean-clone run of 3967271, extracted core). The transistors give 0.8787, 1.6952 and
@@ -631,6 +638,23 @@ noise and that of the bias lines and the rail from .noise.
 
   The common noise falls off only above about 1 MHz, close to 1/T, so the sinc window of the
   period passes most of it.
+* **Three attempts at the common noise.** ``signoff sim --schematic`` of the jitter bench at tt
+  on scratch copies of the cells (schematic core, so the start is the schematic's 1.17 ns: edges
+  0.41 ns, common 1.10 ns):
+
+  - XMMN and XMBP at m = 5, so the PMOS bias runs at the stage current (0.4 uA more): 1.04 ns,
+    common 0.96 ns.
+  - The same with 1 pF of cap_cmim on IRING and on BIASP to filter the bias lines: the bench
+    refused the case (edge noise above the total at 15.8 MHz, since the held and free runs then
+    differ by less than the capacitors change the stages' own noise), so no figure.
+  - The first with the reference's mirror (XMP1, XMP2, XMPR) at 4/10 um, a lower gm/ID and so
+    less noise current for the same current, XMPN and XMPW scaled with it: 0.90 ns, common
+    0.80 ns.
+
+  None is taken. The edges alone give 0.41 to 0.49 ns at the three corners, and their variance
+  goes as T/I at the stage current, so the 0.5 ns goal needs several times the ring's current
+  (against the 6 uA budget), besides common noise cut by an order of magnitude in power while the
+  bias lines stay fast enough for trim settling. The row stays open with its best figure.
 * **Rail pull settles late.** After the bench's 0.5 uA load step on RAIL at 14 us the rail rings
   for about 4 us (it dips to 0.921 V and settles at 0.931 V at tt). Measured over 15 to 18 us the
   pull read 824 ns/V, over 18 to 21 us 863 ns/V, and over 22 to 30 us 862 ns/V (scratch run to

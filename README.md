@@ -26,11 +26,11 @@ logic block `tagclock_cal` finds TRIM once per session from eight 116 us CAL pul
 ## Results
 
 Figures from `bash .ci/run` on a clean clone (`signoff run` of both configurations and the
-reference margins, commit 7cd1f2d). The core (ref, rstring and ring) is simulated from its
+reference margins, commit 197759b). The core (ref, rstring and ring) is simulated from its
 extracted layout with its coupling capacitors kept; the rail and the restorer are schematic with
 estimated wire loads. `signoff/core.toml` and `signoff/siltagclock.toml` both end SIGNOFF PASS.
-`signoff/pending` holds two rows of the project's own: the jitter estimate (stretch, not built
-yet) and the trim-settling budget of the architecture.
+`signoff/pending` holds two rows of the project's own: the jitter stretch row, whose estimate
+misses its goal, and the trim-settling budget of the architecture.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ yet) and the trim-settling budget of the architecture.
 | calibrated_error: transistors at the code the model search found | 1.5 % | 0.22 % (TRIM 153) | 0.02 % (TRIM 174) | 0.32 % (TRIM 123) |
 | calibrated_error_mismatch: five samples at tt | 1.5 % | 0.05 to 0.50 % | | |
 | search: model with logic | 1 % | 0.19 % | 0.03 % | 0.31 % |
-| model_agreement: model against transistors at TRIM 0, 128, 255 | 0.5 % | 0.23 % | 0.20 % | 0.12 % |
+| model_agreement: model against transistors at TRIM 0, 128, 255 | 0.5 % | 0.24 % | 0.20 % | 0.12 % |
 | trim_low: highest f at TRIM 0 over -40 to 105 C | 1.7 MHz max | 1.130 MHz | 0.965 MHz | 1.339 MHz |
 | trim_high: lowest f at TRIM 255 over -40 to 105 C | 2.9 MHz min | 4.489 MHz | 3.718 MHz | 5.470 MHz |
 | supply_pull at TRIM 128 | 3 % | 0.35 % | 0.45 % | 0.29 % |
@@ -47,13 +47,14 @@ yet) and the trim-settling budget of the architecture.
 | startup: worst error from 40 us on, after a 10 us ramp | 10 % | 0.036 % | 0.022 % | 0.041 % |
 | reference_startup: worst settling of six cases (drawn core) | 20 us | 4.23 us | 4.29 us | 4.36 us |
 | supply_current at 2.2 MHz (TRIM 144 and 176) | 6 uA (tt) | 4.13 uA | | |
+| jitter (stretch): period jitter, rms, estimated from .noise at TRIM 112 | 0.5 ns | 1.20 ns | 1.47 ns | 0.96 ns |
 
 Printed beside the rows (same run): the supply pull at TRIM 0 and 255 over VDD 2.1 to 2.5 V
 (trim search) is 0.09 and 0.11 % at tt, 0.08 and 0.13 % at ss_cold, 0.11 and 0.11 % at ff_hot.
 The model's code step at the code found is 0.62, 0.76 and 0.50 % at tt, ss_cold and ff_hot and
 0.58 to 0.66 % in the five mismatch samples (TRIM 142 to 162), so the largest step between the
 lowest and the highest calibrated code (TRIM 123 to 174) is 0.76 %, against the 0.8 % of the
-plan. The model's supply checks reach 0.22 % and its temperature checks 1.37 % (TRIM 255 at
+plan. The model's supply checks reach 0.23 % and its temperature checks 1.37 % (TRIM 255 at
 105 C, tt) and 0.29 % at the codes found. With EN low the oscillator draws 0.58 nA from VDD and
 0.48 nA from VDDD at tt (current bench). The reference's saturation margin (budget 100 mV) is at
 least 286, 208 and 133 mV at tt, ss_cold and ff_hot on every device at TRIM 0, 128 and 255 and
@@ -66,20 +67,23 @@ mismatch samples at tt, f(0) stays at or below 1.213 MHz and f(255) at or above 
 `fault_circuit` (the ring supplied from VDDD) fails supply_pull, `fault_circuit_model` (TRIM bits
 6 and 7 crossed) fails calibrated_error_mismatch, `fault_logic` (the SAR decision on count[7])
 fails the logic bench, and `fault_layout` (a shorted rstring unit) fails LVS. The jitter estimate
-(stretch) is not built yet.
+misses the stretch goal at every corner. Its edges alone give 0.36 to 0.49 ns, and noise common to
+every stage (the reference's PMOS mirror and the ring's own bias) gives the rest; three attempts on
+the schematic reached 0.90 ns at tt (`doc/failures.rst`, "Jitter estimate").
 
 Every transient of CI runs through. The stops that ngspice made at the restorer's latch flip are
 cured by a 38 fF MIM capacitor on each latch node (`cells/restorer.spice`), and the one at the
 reference's enable latch at ff_hot by a gate capacitor on its latch node (XMCL); the causes and
 the runs that show them (`scripts/stop_rate.py`) are in `doc/failures.rst`.
 
-In the run of 7cd1f2d the loop bench took 1538, 1476 and 1394 s of ngspice analysis at tt,
-ss_cold and ff_hot. CI took 32 min 8 s on 8 cores (16:35:21 to 17:07:29), with 1546 s for the
-specification check and 374 s for the planted faults, which signoff runs once the check has
-ended; `signoff/core.toml`, the margins bench and the measurement tests ran beside it on one core.
-The run of ed426c9, which judged the model fault on the three corner runs of calibrated_error,
-took 47 min 20 s and did not count that fault (`doc/failures.rst`, "Sign-off at 47 minutes with
-the model fault").
+In the run of 197759b the loop bench took 1322, 1300 and 1228 s of ngspice analysis at tt,
+ss_cold and ff_hot, and the jitter bench 25, 21 and 22 s. CI took 30 min 13 s on 8 cores (20:38:10
+to 21:08:23), with 1444 s for the specification check and 363 s for the planted faults, which
+signoff runs once the check has ended; `signoff/core.toml`, the margins bench and the measurement
+tests ran beside it on one core. That is 13 s over the 30-minute aim. The check ends once its
+other benches have run on the four cores that the loops leave, and the model fault's five trim
+searches take three rounds on its two cores (`doc/failures.rst`, "Sign-off at 32 minutes"). The
+run of 7cd1f2d took 32 min 8 s with the loop's kit cells and the longer windows.
 
 The drawn core is 208 x 77 um, `core.area_um2` = 15896 (0.016 mm2 against 0.025 mm2), with zero
 DRC errors and an LVS match in `signoff/core.toml`. `layout/core.py` draws it from one module a
