@@ -401,7 +401,10 @@ def run(folder, environ):
     yield "period_rms_ns", figures[LOWEST][2] * 1e9
     yield "period_rms_100hz_ns", figures[LOWEST_CHECK][2] * 1e9
     yield "common_rms_100hz_ns", figures[LOWEST_CHECK][1] * 1e9
-    yield "analysis_s", (post.analysis_seconds(tran) or 0.0) + (post.analysis_seconds(noise) or 0.0)
+    seconds = [post.analysis_seconds(part) for part in (tran, noise)]
+    if None in seconds:
+        raise measure.MeasureError("a deck of the jitter bench printed no analysis time")
+    yield "analysis_s", sum(seconds)
 
 
 def main(environ=None):
