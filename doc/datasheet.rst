@@ -132,7 +132,8 @@ Electrical characteristics
 --------------------------
 
 All figures in this table come from the CI run of commit 197759b (``bash .ci/run`` on a clean
-clone) unless a row names another run. The columns are the three corners (tt 2.3 V, 1.2 V, 27 C;
+clone; the run of 65e8ef8 wrote a byte-equal ``values.csv``) unless a row names another run. The
+columns are the three corners (tt 2.3 V, 1.2 V, 27 C;
 ss_cold 2.1 V, 1.08 V, -40 C, wcs passives; ff_hot 2.5 V, 1.32 V, 105 C, bcs passives). Transistor
 figures are extracted (core, with its coupling capacitors) with the rail and restorer schematic.
 

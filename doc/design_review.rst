@@ -210,7 +210,8 @@ below with the run or test that covers it. Rows, benches and figures are those o
        redesign and with the model fault back, the run of 7cd1f2d took 32 min 8 s. The loop deck
        then lost its idle EN and CAL buffers and TRIM inverters, and the settled windows became
        14 to 20 us and 8 to 12 us (doc/failures.rst, "Sign-off at 32 minutes"): the run of
-       197759b took 30 min 13 s, with 1322 s of loop analysis at tt, 13 s over the aim.
+       197759b took 30 min 13 s, with 1322 s of loop analysis at tt, 13 s over the aim, and the
+       run of 65e8ef8, with the same figures, 27 min 30 s.
    * - R13
      - blocks model_agreement; budget
      - The PMOS cascode bias XMPB is a square-law diode fed from the trimmed current, so its V_SG

@@ -531,7 +531,10 @@ folders, unless they say otherwise.
   check ran on for 108 s while the last startup, drift and current runs, started in the order of
   the rows, finished on the other cores. The model fault's five trim searches still took three
   rounds (108 to 136 s each). The same codes and calibrated errors came out as in the run of
-  7cd1f2d, and the model errors within 0.01 %. The 30-minute aim is missed by 13 s.
+  7cd1f2d, and the model errors within 0.01 %. The 30-minute aim is missed by 13 s. The
+  clean-clone run of 65e8ef8 (one more check in the jitter bench, no other change) took 27 min
+  30 s, 1299 s for the check and 345 s for the faults, with a byte-equal ``values.csv``, so two
+  runs of one circuit spread by 2 min 43 s with the load of the machine.
 
 * **Model at ss_cold (fixed by the headroom redesign).** The trim search's check deck at ss_cold runs TRIM 0, 128,
   255 and the code found at 2.1 V and -40 C, each from EN to 22 us and measured over 14 to 22 us

@@ -80,7 +80,10 @@ In the run of 197759b the loop bench took 1322, 1300 and 1228 s of ngspice analy
 ss_cold and ff_hot, and the jitter bench 25, 21 and 22 s. CI took 30 min 13 s on 8 cores (20:38:10
 to 21:08:23), with 1444 s for the specification check and 363 s for the planted faults, which
 signoff runs once the check has ended; `signoff/core.toml`, the margins bench and the measurement
-tests ran beside it on one core. That is 13 s over the 30-minute aim. The check ends once its
+tests ran beside it on one core. That is 13 s over the 30-minute aim. The clean-clone run of
+65e8ef8, which differs from 197759b only in the jitter bench's check of its analysis time, took
+27 min 30 s (21:30:16 to 21:57:46, 1299 s for the check, 345 s for the faults, loop analysis 1226,
+1158 and 1085 s), and its `values.csv` is byte-equal to that of 197759b. The check ends once its
 other benches have run on the four cores that the loops leave, and the model fault's five trim
 searches take three rounds on its two cores (`doc/failures.rst`, "Sign-off at 32 minutes"). The
 run of 7cd1f2d took 32 min 8 s with the loop's kit cells and the longer windows.
