@@ -654,7 +654,7 @@ noise and that of the bias lines and the rail from .noise.
     less noise current for the same current, XMPN and XMPW scaled with it: 0.90 ns, common
     0.80 ns.
 
-  None is taken. The edges alone give 0.41 to 0.49 ns at the three corners, and their variance
+  None is taken. The edges alone give 0.36 to 0.49 ns at the three corners (extracted), and their variance
   goes as T/I at the stage current, so the 0.5 ns goal needs several times the ring's current
   (against the 6 uA budget), besides common noise cut by an order of magnitude in power while the
   bias lines stay fast enough for trim settling. The row stays open with its best figure.
