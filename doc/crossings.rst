@@ -65,10 +65,12 @@ Skewed MOS at the low logic supply
 ----------------------------------
 
 ``sf_low`` and ``fs_low`` run the trim bench at VDD 2.1 V and VDDD 1.08 V with typical passives,
-over -40, 27 and 105 C. The restorer's CLK levels and edges are the worst of the six cases. The
-ring's trip margin comes from ``scripts/char_ring.py --trip-only --codes 0 128`` at each skewed
-corner and temperature and at the locked corners: the whole oscillator on its schematic at
-TRIM 0 and 128 gives the rail and IRING, and the trip points of a stage are taken there.
+over -40, 27 and 105 C. The restorer's CLK levels are the worst of the six cases; its edge times
+are not given, since the trim bench's time step does not resolve them (``doc/datasheet.rst``,
+Electrical characteristics). The ring's trip margin comes from ``scripts/char_ring.py
+--trip-only --codes 0 128`` at each skewed corner and temperature and at the locked corners: the
+whole oscillator on its schematic at TRIM 0 and 128 gives the rail and IRING, and the trip points
+of a stage are taken there.
 
 .. list-table::
    :header-rows: 1
@@ -77,17 +79,14 @@ TRIM 0 and 128 gives the rail and IRING, and the trip points of a stage are take
      - f(0) max
      - f(255) min
      - CLK low, high (of VDDD)
-     - CLK rise, fall (10 to 90 %)
    * - sf_low
      - 1.088 MHz
      - 4.301 MHz
      - 0.0 %, 100.1 %
-     - 1.76 ns, 1.74 ns
    * - fs_low
      - 1.183 MHz
      - 4.619 MHz
      - 0.0 %, 100.0 %
-     - 1.66 ns, 1.49 ns
 
 .. list-table::
    :header-rows: 1

@@ -285,11 +285,14 @@ figures are extracted (core, with its coupling capacitors) with the rail and res
      - 0.435 V, 0.442 V
      - schematic
    * - CLK edges, 10 to 90 %
-     - restorer output, rise and fall (trim bench)
-     - 1.53 ns, 1.43 ns
-     - 1.71 ns, 1.41 ns
-     - 3.30 ns, 1.21 ns
-     - extracted
+     - restorer output, rise and fall; not given: the oscillator benches run ``tran 5n`` and
+       cross an edge in steps of up to 1.5 ns (``doc/failures.rst``, "Sign-off at 32 minutes"),
+       as long as the edge times they print, so those times are set by the step, not by the
+       restorer
+     - not given
+     - not given
+     - not given
+     - none
    * - Period jitter, rms (estimate)
      - .noise estimate at TRIM 112, below every calibrated code, from 1 kHz (jitter bench); stretch limit 0.5 ns, missed
      - 1.20 ns

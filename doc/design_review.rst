@@ -165,7 +165,8 @@ below with the run or test that covers it. Rows, benches and figures are those o
      - Only the clock root after a kit buffer was saved, so a weak restorer (CLK high at 0.85 V)
        passed every row.
      - Every oscillator bench saves the restorer's CLK and fails unless it swings below 10 % and
-       above 90 % of VDDD. The 10 to 90 % edge times are printed.
+       above 90 % of VDDD. The 10 to 90 % edge times are printed; the benches' time step sets
+       them, so they are not the clock's edges and the datasheet gives none.
      - Every oscillator bench (``clk_low_pct``, ``clk_high_pct``, ``clk_rise_ns``,
        ``clk_fall_ns``); tests with a CLK peaking at 0.85 V in the post scripts and the loop.
    * - R8
